@@ -1,0 +1,34 @@
+* EUCANS self-test on transistors: 4 reset cycles and 128 counted cycles at +Vref/4, then again at -Vref/4
+
+.include fixture.spice
+.include ../spice/eucans_core.spice
+
+* Input pins held at common mode through 1 kohm
+vinsrc in_s 0 0.6
+rinp in_s VINP 1k
+rinn in_s VINN 1k
+
+* Test controls through kit standard cells; each change lands 20 ns after a falling CLK edge
+vrstsrc rst_s 0 pwl(0 {vdd} {4*tclk+20n} {vdd} {4*tclk+21n} 0 {132*tclk+20n} 0 {132*tclk+21n} {vdd} {136*tclk+20n} {vdd} {136*tclk+21n} 0)
+vtesrc te_s 0 {vdd}
+vtpsrc tp_s 0 pwl(0 {vdd} {132*tclk+20n} {vdd} {132*tclk+21n} 0)
+xbrst RST rst_s VDRV VSS sg13g2_buf_1
+xbte TE te_s VDRV VSS sg13g2_buf_1
+xbtp TP tp_s VDRV VSS sg13g2_buf_1
+
+xdut VDD VSS VINP VINN VREFP VREFN VCM IBIAS CLK RST TE TP DOUT eucans_core
+
+.save v(clk) v(rst) v(dout) v(xdut.xint1.sump) v(xdut.xint1.sumn)
+.tran 2n {264*tclk+30n} 0 10n
+
+* OTA1 input common mode while held in reset
+.meas tran ota1_in_cm_reset avg par('(v(xdut.xint1.sump)+v(xdut.xint1.sumn))/2') from=1u to=3u
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(clk) v(rst) v(dout)
+.endc
+
+.end

@@ -1,0 +1,131 @@
+"""Counts and samples taken from ngspice waveforms written by wrdata."""
+
+import argparse
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waves(path, scale="time"):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+    try:
+        with open(path) as stream:
+            header = stream.readline().split()
+            rows = np.loadtxt(stream, ndmin=2)
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error.strerror}") from None
+    except ValueError as error:
+        raise MeasureError(f"{path}: a line is not numbers: {error}") from None
+    if not header or header[0] != scale:
+        raise MeasureError(f"{path}: the first line must name the columns, starting with {scale}")
+    if rows.shape[0] < 2 or rows.shape[1] != len(header):
+        raise MeasureError(f"{path}: {rows.shape[1]} columns for {len(header)} names, or no data")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: holds a value that is not finite")
+    return {name.lower(): rows[:, index] for index, name in enumerate(header)}
+
+
+def crossings(time, wave, level, falling):
+    """Times where the wave crosses level, on falling or rising edges, by linear interpolation."""
+    above = wave > level
+    edges = np.nonzero(above[:-1] & ~above[1:] if falling else ~above[:-1] & above[1:])[0]
+    fraction = (level - wave[edges]) / (wave[edges + 1] - wave[edges])
+    return time[edges] + fraction * (time[edges + 1] - time[edges])
+
+
+def sample(time, wave, when):
+    when = np.atleast_1d(when)
+    if when.size and (when.min() < time[0] or when.max() > time[-1]):
+        raise MeasureError("a sample time lies outside the simulated run")
+    return np.interp(when, time, wave)
+
+
+def logic_high(wave):
+    return float(wave.max())
+
+
+def count_windows(waves, cycles, clock="v(clk)", reset="v(rst)", data="v(dout)"):
+    """Ones of data at the first cycles falling clock edges of each stretch with reset low.
+
+    A stretch starts at the first falling edge after reset falls and ends before reset rises again (or at the
+    end of the run). A data sample within 20 % of the supply around mid-rail is undecided and fails.
+    """
+    for name in (clock, reset, data):
+        if name not in waves:
+            raise MeasureError(f"the waveform file has no column {name}")
+    time = waves["time"]
+    high = logic_high(waves[clock])
+    if high <= 0:
+        raise MeasureError("the clock never rises")
+    edges = crossings(time, waves[clock], high / 2, falling=True)
+    released = crossings(time, waves[reset], high / 2, falling=True)
+    asserted = crossings(time, waves[reset], high / 2, falling=False)
+    counts = []
+    for start in released:
+        later = asserted[asserted > start]
+        stop = later[0] if later.size else time[-1]
+        inside = edges[(edges > start) & (edges < stop)][:cycles]
+        if inside.size < cycles:
+            raise MeasureError(f"{inside.size} clock edges between reset release at {start:.6g} s and {stop:.6g} s, not {cycles}")
+        levels = sample(time, waves[data], inside)
+        undecided = np.abs(levels - high / 2) < 0.2 * high
+        if undecided.any():
+            raise MeasureError(f"data is undecided ({levels[undecided][0]:.3f} V) at {inside[undecided][0]:.6g} s")
+        counts.append(int(np.sum(levels > high / 2)))
+    return counts
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m eucans.measure", description="Ones counted over the stretches out of reset")
+    parser.add_argument("file")
+    parser.add_argument("--names", nargs="+", required=True, help="one figure name for each stretch, in order")
+    parser.add_argument("--cycles", type=int, required=True, help="cycles each stretch must hold")
+    parser.add_argument("--expect", nargs="+", type=int, help="expected ones of each stretch")
+    parser.add_argument("--error-name", default="count_error")
+    args = parser.parse_args(argv)
+    try:
+        counts = count_windows(read_waves(args.file), args.cycles)
+        if len(counts) != len(args.names):
+            raise MeasureError(f"{len(counts)} stretches out of reset, for {len(args.names)} names")
+        if args.expect and len(args.expect) != len(counts):
+            raise MeasureError(f"{len(args.expect)} expected counts for {len(counts)} stretches")
+    except MeasureError as error:
+        print(f"measure failed: {error}", file=sys.stderr)
+        return 1
+    for name, ones in zip(args.names, counts):
+        print(f"{name} = {ones}")
+    if args.expect:
+        print(f"{args.error_name} = {max(abs(a - b) for a, b in zip(counts, args.expect))}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
+
+
+def settled_peak(waves, positive, negative, phases, reset="v(rst)", before=2e-9):
+    """Largest |positive - negative| sampled a little before each falling edge of the phases, after reset falls.
+
+    These are the settled states that the next stage and the model see; the feedthrough spike at the start of
+    a phase is not one of them. Returns (settled peak, waveform peak over the same stretch), in volts.
+    """
+    for name in (positive, negative, reset, *phases):
+        if name not in waves:
+            raise MeasureError(f"the waveform file has no column {name}")
+    time = waves["time"]
+    high = logic_high(waves[reset])
+    released = crossings(time, waves[reset], high / 2, falling=True)
+    if not released.size:
+        raise MeasureError("reset is never released")
+    start = released[0]
+    when = np.concatenate([crossings(time, waves[phase], logic_high(waves[phase]) / 2, falling=True) for phase in phases])
+    when = np.sort(when[when > start + before]) - before
+    if when.size < 2:
+        raise MeasureError("fewer than two phase edges after reset")
+    difference = waves[positive] - waves[negative]
+    settled = float(np.max(np.abs(sample(time, difference, when))))
+    return settled, float(np.max(np.abs(difference[time > start])))
