@@ -45,5 +45,9 @@ signoff: netlists
 
 test: netlists pytest signoff
 
+# The whole modulator at typical on a short input
+demo: netlists spiceinit
+	$(PYTHON) -m eucans.demo
+
 clean:
 	rm -rf build

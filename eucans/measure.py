@@ -129,3 +129,24 @@ def settled_peak(waves, positive, negative, phases, reset="v(rst)", before=2e-9)
     difference = waves[positive] - waves[negative]
     settled = float(np.max(np.abs(sample(time, difference, when))))
     return settled, float(np.max(np.abs(difference[time > start])))
+
+
+def read_complex(path, scale="frequency"):
+    """Columns of a wrdata file of complex vectors (each name twice: real, then imaginary part)."""
+    try:
+        with open(path) as stream:
+            header = stream.readline().split()
+            rows = np.loadtxt(stream, ndmin=2)
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error.strerror}") from None
+    except ValueError as error:
+        raise MeasureError(f"{path}: a line is not numbers: {error}") from None
+    names = header[1:]
+    if not header or header[0] != scale or len(names) % 2 or names[::2] != names[1::2]:
+        raise MeasureError(f"{path}: the first line must be {scale} and then each name twice")
+    if rows.shape[0] < 2 or rows.shape[1] != len(header) or not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: {rows.shape[1]} columns for {len(header)} names, no data, or a value that is not finite")
+    table = {scale: rows[:, 0]}
+    for index, name in enumerate(names[::2]):
+        table[name.lower()] = rows[:, 1 + 2 * index] + 1j * rows[:, 2 + 2 * index]
+    return table

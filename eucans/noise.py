@@ -14,7 +14,7 @@ import sys
 
 import numpy as np
 
-from . import measure, spicerun
+from . import loops, measure, spicerun
 
 BOLTZMANN = 1.380649e-23
 SAMPLE_RATE = 1.024e6
@@ -60,11 +60,34 @@ def estimate(frequency, input_density, output_density, capacitance, kelvin):
             "ota_uvrms": ota, "ktc_uvrms": ktc, "vn_uvrms": math.hypot(ota, ktc)}
 
 
+def deck():
+    design = loops.capacitors()["int1"]
+    side = design["unit"]["side_um"]
+    lines = ["* OTA1 noise in integrator 1, phase 2",
+             "vdd VDD 0 {vdd}", "vss VSS 0 0", "vbench bench 0 1.2", "ibias bench IBIAS 5u", "rbias bench IBIAS 10meg",
+             "vcmsrc VCM 0 0.6", "vrpsrc VREFP 0 0.85", "vrnsrc VREFN 0 0.35",
+             loops.network("ota1", 2, "noise"),
+             "* Cs1 of one side, for kT/C",
+             f"xcsample csample 0 cap_cmim w={side}u l={side}u m={design['cs']}",
+             "vcsample csample 0 dc 0 ac 1",
+             ".control",
+             "ac lin 1 1meg 1meg",
+             "let cs1_farad = mag(i(vcsample))/(2*pi*1e6)",
+             "print cs1_farad",
+             "noise v(ota1p2_op,ota1p2_on) vnoise dec 20 1 100meg",
+             "setplot noise1",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "wrdata noise.txt inoise_spectrum onoise_spectrum",
+             ".endc"]
+    return "\n".join(lines)
+
+
 def main():
     try:
         header, netlist, folder = spicerun.signoff_paths()
         kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-        log = spicerun.run("noise", spicerun.deck_body(spicerun.ROOT / "benches" / "noise.sp"), folder, header, netlist)
+        log = spicerun.run("noise", deck(), folder, header, netlist)
         waves = measure.read_waves(folder / "noise.txt", scale="frequency")
         capacitance = measure_value(log, "cs1_farad")
         values = estimate(waves["frequency"], waves["inoise_spectrum"], waves["onoise_spectrum"], capacitance, kelvin)

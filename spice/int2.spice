@@ -4,7 +4,7 @@
 + ph1d ph1db ph2d ph2db sdp sdpb sdn sdnb rst rstb
 + vbp vbpc vbnc vbn vdd vss
 
-* Cx2 = 7, Cr2 = 2 and Ci2 = 18 units of 50 fF each side (k2 = 7/18, k3 = 2 k1 k2 = 1/9)
+* Cx2 = 7, Cr2 = 2 and Ci2 = 35 units of 50 fF each side (k2 = 1/5, k3 = 2 k1 k2 = 2/35)
 
 xota sumn sump outp outn vcm vbp vbpc vbnc vbn ph1 ph1b ph2 ph2b vdd vss ota2
 
@@ -36,6 +36,23 @@ xcip15 sump outp cap_cmim w=5.72u l=5.72u
 xcip16 sump outp cap_cmim w=5.72u l=5.72u
 xcip17 sump outp cap_cmim w=5.72u l=5.72u
 xcip18 sump outp cap_cmim w=5.72u l=5.72u
+xcip19 sump outp cap_cmim w=5.72u l=5.72u
+xcip20 sump outp cap_cmim w=5.72u l=5.72u
+xcip21 sump outp cap_cmim w=5.72u l=5.72u
+xcip22 sump outp cap_cmim w=5.72u l=5.72u
+xcip23 sump outp cap_cmim w=5.72u l=5.72u
+xcip24 sump outp cap_cmim w=5.72u l=5.72u
+xcip25 sump outp cap_cmim w=5.72u l=5.72u
+xcip26 sump outp cap_cmim w=5.72u l=5.72u
+xcip27 sump outp cap_cmim w=5.72u l=5.72u
+xcip28 sump outp cap_cmim w=5.72u l=5.72u
+xcip29 sump outp cap_cmim w=5.72u l=5.72u
+xcip30 sump outp cap_cmim w=5.72u l=5.72u
+xcip31 sump outp cap_cmim w=5.72u l=5.72u
+xcip32 sump outp cap_cmim w=5.72u l=5.72u
+xcip33 sump outp cap_cmim w=5.72u l=5.72u
+xcip34 sump outp cap_cmim w=5.72u l=5.72u
+xcip35 sump outp cap_cmim w=5.72u l=5.72u
 
 * p side top-plate switches
 xstvp1 topp vcmi ph1 ph1b vdd vss tgate
@@ -76,6 +93,23 @@ xcin15 sumn outn cap_cmim w=5.72u l=5.72u
 xcin16 sumn outn cap_cmim w=5.72u l=5.72u
 xcin17 sumn outn cap_cmim w=5.72u l=5.72u
 xcin18 sumn outn cap_cmim w=5.72u l=5.72u
+xcin19 sumn outn cap_cmim w=5.72u l=5.72u
+xcin20 sumn outn cap_cmim w=5.72u l=5.72u
+xcin21 sumn outn cap_cmim w=5.72u l=5.72u
+xcin22 sumn outn cap_cmim w=5.72u l=5.72u
+xcin23 sumn outn cap_cmim w=5.72u l=5.72u
+xcin24 sumn outn cap_cmim w=5.72u l=5.72u
+xcin25 sumn outn cap_cmim w=5.72u l=5.72u
+xcin26 sumn outn cap_cmim w=5.72u l=5.72u
+xcin27 sumn outn cap_cmim w=5.72u l=5.72u
+xcin28 sumn outn cap_cmim w=5.72u l=5.72u
+xcin29 sumn outn cap_cmim w=5.72u l=5.72u
+xcin30 sumn outn cap_cmim w=5.72u l=5.72u
+xcin31 sumn outn cap_cmim w=5.72u l=5.72u
+xcin32 sumn outn cap_cmim w=5.72u l=5.72u
+xcin33 sumn outn cap_cmim w=5.72u l=5.72u
+xcin34 sumn outn cap_cmim w=5.72u l=5.72u
+xcin35 sumn outn cap_cmim w=5.72u l=5.72u
 
 * n side top-plate switches
 xstvn1 topn vcmi ph1 ph1b vdd vss tgate

@@ -1,0 +1,87 @@
+Design review of the EUCANS plan
+================================
+
+The plan was worked through by reviewers who had no part in it, with hand calculations and ideal
+difference-equation models of the loop. No SPICE was run for the review. Each fault below was shown with a
+failing case, and the plan was changed before design work started. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The ideal loop's quantisation noise at -5 dBFS (65536 points, Hann window, bins 1 to 256) is 10 to
+       11 uV, an SQNR of 85 to 86 dB. The linear formula gives 3 uV, so the first design point (82.7 dB)
+       fell short of the tool's own floor.
+     - blocks the design point
+     - The scaling tool simulates the loop for its quantisation noise. The SNR floor is 83 dB and Cs1 is
+       2 pF (8 units of about 250 fF).
+     - scaling test of the ideal SQNR (within 1 dB of 86 dB); snr row of the model
+   * - 2
+     - Input-referred noise read against the signal source in the phase-2 configuration is divided by the
+       signal gain Cs1/Ci1, not the noise gain, so OTA noise reads about 8 times high (85 uV).
+     - blocks noise, snr, dr
+     - The noise bench names the noise input at OTA1's own input with a 0 V source in series, and refers
+       low-frequency OTA noise to the modulator input with a gain of one.
+     - noise script tests (closed-form integrals and bandwidth); noise row at ss_hot
+   * - 3
+     - With 20 um2 input devices the sg13_lv PMOS flicker noise alone gives 18.5 uV in band, and 20 um2
+       NMOS sinks add 10 uV, against a 20 uV row.
+     - blocks noise
+     - OTA1 input devices of at least 110 um2 each, sinks and sources of at least 130 um2.
+     - noise row at ss_hot; areas and reasons beside the devices in the ota1 schematic
+   * - 4
+     - A reset switch across Ci ties each OTA input to its output at 0.6 V. A PMOS input pair at ss_cold
+       and 1.08 V works only up to about 0.43 V, so both OTAs are dead in reset and OTA1 needs 7 to 26
+       cycles to recover.
+     - loses margin on swing, selftest, function
+     - Reset shorts outp to outn and inp to inn and holds the OTA inputs at VCMI, so each Ci keeps
+       VCM - VCMI. RST is held while RSTN is low, which covers power-up.
+     - startup row; the selftest bench prints OTA1's input common mode in reset
+   * - 5
+     - At the rational 0.75 FS input the loop ties after reset (x2 exactly zero) and falls into one of
+       several limit cycles. x1 peaks at 0.464 or 0.357 Vref depending on the first decision, so model
+       and transistors can disagree by 23 to 30 %.
+     - blocks agreement; swing2 at risk
+     - RST presets the comparator's SR latch to D = 1 and is released in phase 1. The scaling tool takes
+       the worst swing over both first decisions with residues and offsets of 0.02 Vref. The model starts
+       from the same first decision.
+     - scaling test of both first decisions; swing2 and agreement rows
+   * - 6
+     - A self-test group fixed at 2 units gives counts of 77 and 51 (on the window edges) if the tool
+       rounds Cs1 to 10 units.
+     - blocks selftest for some tool outputs
+     - Cs1 is a multiple of 4 units and group A is exactly Cs1/4.
+     - scaling test of the unit counts; selftest rows
+   * - 7
+     - Stability was checked in phase 2 only. In phase 1 only Ci is in feedback (beta near 1) with a light
+       load, so a 60 degree phase-2 margin falls to 20 to 40 degrees.
+     - loses margin, ringing in phase 1
+     - Stability is measured in both phase configurations and each figure is the lower margin.
+     - stability rows
+   * - 8
+     - When the bottom plates move from the input to the DAC level, the output first steps the wrong way
+       (0.56 to 0.91 Vref at 0.75 FS) before settling at 0.46 Vref, so a waveform maximum reads near
+       1 Vref.
+     - blocks swing1 and agreement if read from the waveform
+     - The swing bench samples each output just before ph1 and ph2 fall, and prints the waveform peak
+       beside it.
+     - swing rows; the waveform peak is printed for the OTA's linear range
+   * - 9
+     - The core costs near 3 s of CPU per clock cycle, so a 400-cycle transfer takes 20 minutes and a CI
+       run with 8 mismatch samples came to 41 minutes against a 30-minute aim.
+     - loses margin on CI time
+     - The rate is measured on the first-cut core, the transfer runs 96 cycles a level, mismatch has 4
+       samples, long benches set their time-out, and planted faults aim at short benches.
+     - the recorded CPU rate in the README; CI time in each closing note
+   * - 10
+     - TE and TP could change while ph1d is still high and move group A's bottom plate before sampling
+       ends (under 0.1 count).
+     - cosmetic
+     - The switch decoder latches TE and TP while ph2 is high.
+     - selftest rows

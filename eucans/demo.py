@@ -1,0 +1,75 @@
+"""The whole modulator on a short input at the typical corner, with a plot of its waveforms."""
+
+import argparse
+import glob
+import os
+import sys
+from pathlib import Path
+
+from . import measure, spicerun
+
+CYCLES = 60
+TYPICAL = """.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.temp 27
+.param vdd=1.2
+"""
+
+
+def plot(waves, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    time = waves["time"] * 1e6
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(8, 6))
+    axes[0].plot(time, (waves["v(xdut.x1p)"] - waves["v(xdut.x1n)"]) / 0.5, linewidth=0.6, label="x1")
+    axes[0].plot(time, (waves["v(xdut.x2p)"] - waves["v(xdut.x2n)"]) / 0.5, linewidth=0.6, label="x2")
+    axes[0].set_ylabel("output (Vref)")
+    axes[0].legend(loc="upper right")
+    axes[1].plot(time, waves["v(dout)"], linewidth=0.6)
+    axes[1].set_ylabel("DOUT (V)")
+    axes[2].plot(time, waves["v(rst)"], linewidth=0.6)
+    axes[2].set_ylabel("RST (V)")
+    axes[2].set_xlabel("time (us)")
+    figure.suptitle("EUCANS at +0.5 FS, tt, 1.2 V, 27 C (schematic)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m eucans.demo")
+    parser.add_argument("--out", default="build/demo")
+    parser.add_argument("--png", default="build/demo/demo_tt.png")
+    args = parser.parse_args(argv)
+    folder = Path(args.out).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(TYPICAL)
+    cells = sorted(glob.glob(str(spicerun.ROOT / "build" / "xschem" / "*.spice")))
+    if not cells:
+        print("demo failed: no cell netlists in build/xschem (run make netlists)", file=sys.stderr)
+        return 1
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(f".include {cell}\n" for cell in cells))
+    os.environ.setdefault("SPICE_USERINIT_DIR", str(spicerun.ROOT / "build" / "spice"))
+    try:
+        spicerun.run("demo", spicerun.deck_body(spicerun.ROOT / "benches" / "demo.sp"), folder, header, netlist)
+        waves = measure.read_waves(folder / "wave.txt")
+        (ones,) = measure.count_windows(waves, CYCLES)
+        x1, x1_wave = measure.settled_peak(waves, "v(xdut.x1p)", "v(xdut.x1n)", ["v(xdut.ph1)", "v(xdut.ph2)"])
+        x2, _ = measure.settled_peak(waves, "v(xdut.x2p)", "v(xdut.x2n)", ["v(xdut.ph1)", "v(xdut.ph2)"])
+    except (spicerun.SimulationError, measure.MeasureError) as error:
+        print(f"demo failed: {error}", file=sys.stderr)
+        return 1
+    print(f"ones in {CYCLES} cycles at +0.5 FS: {ones} (ideal 45)")
+    print(f"x1 settled peak: {x1 / 0.5:.3f} Vref, waveform peak {x1_wave / 0.5:.3f} Vref")
+    print(f"x2 settled peak: {x2 / 0.5:.3f} Vref")
+    plot(waves, args.png)
+    print(f"waveforms: {args.png}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
