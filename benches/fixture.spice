@@ -14,6 +14,9 @@ vdrv VDRV 0 {vdd}
 ibias bench IBIAS 5u
 rbias bench IBIAS 10meg
 
+* IBIAS pad, ESD diodes and probe
+cpad IBIAS 0 2p
+
 * Reference and common mode through 50 ohm
 vcmsrc cm_s 0 0.6
 rcm cm_s VCM 50

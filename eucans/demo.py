@@ -2,13 +2,17 @@
 
 import argparse
 import glob
+import json
 import os
 import sys
 from pathlib import Path
 
-from . import measure, spicerun
+import numpy as np
+
+from . import measure, scaling, spicerun
 
 CYCLES = 60
+INPUT = 0.5
 TYPICAL = """.lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
@@ -63,7 +67,9 @@ def main(argv=None):
     except (spicerun.SimulationError, measure.MeasureError) as error:
         print(f"demo failed: {error}", file=sys.stderr)
         return 1
-    print(f"ones in {CYCLES} cycles at +0.5 FS: {ones} (ideal 45)")
+    plan = json.loads((spicerun.ROOT / "spice" / "capacitors.json").read_text())
+    _, _, ideal = scaling.run_loop(np.full(CYCLES, INPUT), plan["k1"], plan["k2"], plan["k3"], 1)
+    print(f"ones in {CYCLES} cycles at +{INPUT} FS: {ones} (ideal loop from reset: {int(np.sum(ideal > 0))})")
     print(f"x1 settled peak: {x1 / 0.5:.3f} Vref, waveform peak {x1_wave / 0.5:.3f} Vref")
     print(f"x2 settled peak: {x2 / 0.5:.3f} Vref")
     plot(waves, args.png)

@@ -6,6 +6,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|interrupted due to error|"
                    r"Unable to open input file|no such vector|is not a valid .* line", re.M)
 
@@ -39,7 +40,11 @@ def signoff_paths():
 def run(name, body, folder, header, netlist, minutes=30):
     """Write NAME.sp in folder and run it; returns the log text or raises SimulationError."""
     deck = Path(folder) / f"{name}.sp"
-    deck.write_text(f"* {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+    cells = ""
+    if "sg13g2_" in body:
+        # the kit's standard cells that the bench drives its test pins with
+        cells = f".include {STDCELLS}\n"
+    deck.write_text(f"* {name}\n.include {header}\n.include {netlist}\n{cells}{body}\n.end\n")
     log = deck.with_suffix(".log")
     with open(log, "w") as stream:
         try:

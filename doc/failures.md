@@ -24,3 +24,12 @@ from 7.8 uV/sqrt(Hz) at 10 Hz. The largest contributors were leakage shot noise 
 integrating on the summing nodes, which have no DC path in a static phase. In the clocked circuit those nodes
 are refreshed every cycle. The summing nodes now get a noiseless resistor equal to the Cs1 switch's own
 equivalent resistance, 1/(fs Cs1), and the estimate is 18.0 uVrms (noise bench, ss_hot, schematic).
+
+## Whole-circuit transients stopped on the IBIAS node
+
+The first swing, transfer and self-test runs at tt stopped with "timestep too small" on node ibias, at
+3.9 us in some runs and up to 89 us in others. The pin was fed by the bench current source alone, so the
+node had only the gate capacitance of the three cascode devices that it biases, and each clock edge coupled
+into it. The bench fixture now puts the pin's pad, ESD and probe capacitance (2 pF) on IBIAS, and the
+same 6 us stretch of the self-test runs through (hand run of the selftest deck, tt, schematic). Gear
+integration also ran through but took 2.5 times as long, so it is not used.
