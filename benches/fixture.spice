@@ -2,6 +2,11 @@
 
 .param tclk=976.5625n
 
+* Gear integration, a 1 Tohm shunt on every node, and current and voltage tolerances of 10 pA and 50 uV.
+* With the defaults, trapezoidal ringing after clock edges left Newton stalled and the runs stopped with
+* time-step errors at random cycles.
+.option method=gear abstol=1e-11 vntol=5e-5 rshunt=1e12
+
 * Supply and the bench's own rail for the bias current
 vdd VDD 0 {vdd}
 vss VSS 0 0

@@ -25,11 +25,28 @@ integrating on the summing nodes, which have no DC path in a static phase. In th
 are refreshed every cycle. The summing nodes now get a noiseless resistor equal to the Cs1 switch's own
 equivalent resistance, 1/(fs Cs1), and the estimate is 18.0 uVrms (noise bench, ss_hot, schematic).
 
-## Whole-circuit transients stopped on the IBIAS node
+## Whole-circuit transients stopped with time-step errors
 
-The first swing, transfer and self-test runs at tt stopped with "timestep too small" on node ibias, at
-3.9 us in some runs and up to 89 us in others. The pin was fed by the bench current source alone, so the
-node had only the gate capacitance of the three cascode devices that it biases, and each clock edge coupled
-into it. The bench fixture now puts the pin's pad, ESD and probe capacitance (2 pF) on IBIAS, and the
-same 6 us stretch of the self-test runs through (hand run of the selftest deck, tt, schematic). Gear
-integration also ran through but took 2.5 times as long, so it is not used.
+The first swing, transfer, self-test and start-up runs stopped with "timestep too small" at random cycles
+(3.9 us to 100 us, a few nanoseconds after a clock edge), naming ibias or vcm, which are simply the first
+free nodes of the deck. Those nodes sat still within a microvolt. A run that saved every node showed
+trapezoidal ringing at every time step after an edge: VINP alternated by 14 mV and the decoder outputs
+by 13 mV, step after step, because the time step was far longer than the time constants of those nodes.
+These were tried on the start-up deck at ff_cold and a self-test mismatch sample at tt (hand runs,
+schematic), each of which failed with the defaults:
+
+| Change | Start-up, ff_cold | Self-test sample 1, tt (15 us) |
+|---|---|---|
+| 2 pF pad capacitance on IBIAS | failed | failed |
+| 1 Tohm shunt on every node (rshunt) | failed | failed |
+| 10 times more Newton iterations a step | failed | failed |
+| damped trapezoidal rule (xmu 0.3) | failed | ran through |
+| ideal resistor in place of the kit's in the bias reference | failed | not run |
+| KLU solver | failed | ran through |
+| tolerances of 10 pA and 50 uV | failed | failed |
+| Gear integration | failed | ran through |
+| Gear integration with tolerances of 10 pA and 50 uV | ran through | ran through |
+
+The bench fixture now uses Gear integration, a 1 Tohm shunt, an abstol of 10 pA and a vntol of 50 uV. The
+pad capacitance stays, because the pin has it. Gear costs about 1.3 to 1.8 times the CPU time of the
+trapezoidal rule on these decks.
