@@ -19,7 +19,7 @@ xbtp TP tp_s VDRV VSS sg13g2_buf_1
 xdut VDD VSS VINP VINN VREFP VREFN VCM IBIAS CLK RST TE TP DOUT eucans_core
 
 .save v(clk) v(rst) v(dout) v(xdut.xint1.sump) v(xdut.xint1.sumn)
-.tran 2n {264*tclk+30n} 0 10n
+.tran 2n {264*tclk+30n} 0 5n
 
 * OTA1 input common mode while held in reset
 .meas tran ota1_in_cm_reset avg par('(v(xdut.xint1.sump)+v(xdut.xint1.sumn))/2') from=1u to=3u

@@ -18,7 +18,7 @@ xbtp TP te_s VDRV VSS sg13g2_buf_1
 xdut VDD VSS VINP VINN VREFP VREFN VCM IBIAS CLK RST TE TP DOUT eucans_core
 
 .save i(vdd) v(dout)
-.tran 2n {24*tclk} 0 10n
+.tran 2n {24*tclk} 0 5n
 
 .meas tran idd_total avg i(vdd) from={8*tclk} to={24*tclk}
 .meas tran idd_ua param='-idd_total*1e6'

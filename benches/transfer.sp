@@ -20,7 +20,7 @@ xbtp TP te_s VDRV VSS sg13g2_buf_1
 xdut VDD VSS VINP VINN VREFP VREFN VCM IBIAS CLK RST TE TP DOUT eucans_core
 
 .save v(clk) v(rst) v(dout)
-.tran 2n {300*tclk+30n} 0 10n
+.tran 2n {300*tclk+30n} 0 5n
 
 .control
 run

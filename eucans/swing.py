@@ -20,7 +20,7 @@ def figures(waves):
 def main():
     try:
         header, netlist, folder = spicerun.signoff_paths()
-        spicerun.run("swing", spicerun.deck_body(spicerun.ROOT / "benches" / "swing.sp"), folder, header, netlist)
+        spicerun.run("swing", spicerun.deck_body(spicerun.ROOT / "benches" / "swing.sp"), folder, header, netlist, minutes=85)
         values = figures(measure.read_waves(folder / "wave.txt"))
     except (spicerun.SimulationError, measure.MeasureError) as error:
         print(f"swing failed: {error}", file=sys.stderr)
