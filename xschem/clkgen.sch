@@ -147,52 +147,52 @@ C {lab_pin.sym} 240 190 0 1 {name=lMNN21_2030 lab=vss}
 C {lab_pin.sym} 240 160 0 1 {name=lMNN21_200 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 160 0 0 {name=MPAP11
 l=2.2u
-w=0.6u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.18p ad=0.18p ps=1.8u pd=1.8u}
+as=0.6p ad=0.6p ps=4.6u pd=4.6u}
 C {lab_pin.sym} 460 190 0 1 {name=lMPAP11_2030 lab=p1_a1}
 C {lab_pin.sym} 420 160 0 0 {name=lMPAP11_-200 lab=n1}
 C {lab_pin.sym} 460 130 0 1 {name=lMPAP11_20-30 lab=vdd}
 C {lab_pin.sym} 460 160 0 1 {name=lMPAP11_200 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 160 0 0 {name=MNAP11
 l=2.2u
-w=0.3u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.09p ad=0.09p ps=1.2u pd=1.2u}
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
 C {lab_pin.sym} 680 130 0 1 {name=lMNAP11_20-30 lab=p1_a1}
 C {lab_pin.sym} 640 160 0 0 {name=lMNAP11_-200 lab=n1}
 C {lab_pin.sym} 680 190 0 1 {name=lMNAP11_2030 lab=vss}
 C {lab_pin.sym} 680 160 0 1 {name=lMNAP11_200 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 160 0 0 {name=MPAP12
 l=2.2u
-w=0.6u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.18p ad=0.18p ps=1.8u pd=1.8u}
+as=0.6p ad=0.6p ps=4.6u pd=4.6u}
 C {lab_pin.sym} 900 190 0 1 {name=lMPAP12_2030 lab=p1_a2}
 C {lab_pin.sym} 860 160 0 0 {name=lMPAP12_-200 lab=p1_a1}
 C {lab_pin.sym} 900 130 0 1 {name=lMPAP12_20-30 lab=vdd}
 C {lab_pin.sym} 900 160 0 1 {name=lMPAP12_200 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 160 0 0 {name=MNAP12
 l=2.2u
-w=0.3u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.09p ad=0.09p ps=1.2u pd=1.2u}
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
 C {lab_pin.sym} 1120 130 0 1 {name=lMNAP12_20-30 lab=p1_a2}
 C {lab_pin.sym} 1080 160 0 0 {name=lMNAP12_-200 lab=p1_a1}
 C {lab_pin.sym} 1120 190 0 1 {name=lMNAP12_2030 lab=vss}
@@ -355,52 +355,52 @@ C {lab_pin.sym} 240 510 0 1 {name=lMNEP1_2030 lab=vss}
 C {lab_pin.sym} 240 480 0 1 {name=lMNEP1_200 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 480 0 0 {name=MPBP11
 l=1.8u
-w=0.6u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.18p ad=0.18p ps=1.8u pd=1.8u}
+as=0.6p ad=0.6p ps=4.6u pd=4.6u}
 C {lab_pin.sym} 460 510 0 1 {name=lMPBP11_2030 lab=p1_b1}
 C {lab_pin.sym} 420 480 0 0 {name=lMPBP11_-200 lab=p1_a4}
 C {lab_pin.sym} 460 450 0 1 {name=lMPBP11_20-30 lab=vdd}
 C {lab_pin.sym} 460 480 0 1 {name=lMPBP11_200 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 480 0 0 {name=MNBP11
 l=1.8u
-w=0.3u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.09p ad=0.09p ps=1.2u pd=1.2u}
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
 C {lab_pin.sym} 680 450 0 1 {name=lMNBP11_20-30 lab=p1_b1}
 C {lab_pin.sym} 640 480 0 0 {name=lMNBP11_-200 lab=p1_a4}
 C {lab_pin.sym} 680 510 0 1 {name=lMNBP11_2030 lab=vss}
 C {lab_pin.sym} 680 480 0 1 {name=lMNBP11_200 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 480 0 0 {name=MPBP12
 l=1.8u
-w=0.6u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.18p ad=0.18p ps=1.8u pd=1.8u}
+as=0.6p ad=0.6p ps=4.6u pd=4.6u}
 C {lab_pin.sym} 900 510 0 1 {name=lMPBP12_2030 lab=p1_b2}
 C {lab_pin.sym} 860 480 0 0 {name=lMPBP12_-200 lab=p1_b1}
 C {lab_pin.sym} 900 450 0 1 {name=lMPBP12_20-30 lab=vdd}
 C {lab_pin.sym} 900 480 0 1 {name=lMPBP12_200 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 480 0 0 {name=MNBP12
 l=1.8u
-w=0.3u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.09p ad=0.09p ps=1.2u pd=1.2u}
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
 C {lab_pin.sym} 1120 450 0 1 {name=lMNBP12_20-30 lab=p1_b2}
 C {lab_pin.sym} 1080 480 0 0 {name=lMNBP12_-200 lab=p1_b1}
 C {lab_pin.sym} 1120 510 0 1 {name=lMNBP12_2030 lab=vss}
@@ -563,52 +563,52 @@ C {lab_pin.sym} 240 830 0 1 {name=lMNEP1D_2030 lab=vss}
 C {lab_pin.sym} 240 800 0 1 {name=lMNEP1D_200 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 800 0 0 {name=MPAP21
 l=2.2u
-w=0.6u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.18p ad=0.18p ps=1.8u pd=1.8u}
+as=0.6p ad=0.6p ps=4.6u pd=4.6u}
 C {lab_pin.sym} 460 830 0 1 {name=lMPAP21_2030 lab=p2_a1}
 C {lab_pin.sym} 420 800 0 0 {name=lMPAP21_-200 lab=n2}
 C {lab_pin.sym} 460 770 0 1 {name=lMPAP21_20-30 lab=vdd}
 C {lab_pin.sym} 460 800 0 1 {name=lMPAP21_200 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 800 0 0 {name=MNAP21
 l=2.2u
-w=0.3u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.09p ad=0.09p ps=1.2u pd=1.2u}
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
 C {lab_pin.sym} 680 770 0 1 {name=lMNAP21_20-30 lab=p2_a1}
 C {lab_pin.sym} 640 800 0 0 {name=lMNAP21_-200 lab=n2}
 C {lab_pin.sym} 680 830 0 1 {name=lMNAP21_2030 lab=vss}
 C {lab_pin.sym} 680 800 0 1 {name=lMNAP21_200 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 800 0 0 {name=MPAP22
 l=2.2u
-w=0.6u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.18p ad=0.18p ps=1.8u pd=1.8u}
+as=0.6p ad=0.6p ps=4.6u pd=4.6u}
 C {lab_pin.sym} 900 830 0 1 {name=lMPAP22_2030 lab=p2_a2}
 C {lab_pin.sym} 860 800 0 0 {name=lMPAP22_-200 lab=p2_a1}
 C {lab_pin.sym} 900 770 0 1 {name=lMPAP22_20-30 lab=vdd}
 C {lab_pin.sym} 900 800 0 1 {name=lMPAP22_200 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 800 0 0 {name=MNAP22
 l=2.2u
-w=0.3u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.09p ad=0.09p ps=1.2u pd=1.2u}
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
 C {lab_pin.sym} 1120 770 0 1 {name=lMNAP22_20-30 lab=p2_a2}
 C {lab_pin.sym} 1080 800 0 0 {name=lMNAP22_-200 lab=p2_a1}
 C {lab_pin.sym} 1120 830 0 1 {name=lMNAP22_2030 lab=vss}
@@ -771,52 +771,52 @@ C {lab_pin.sym} 240 1150 0 1 {name=lMNEP2_2030 lab=vss}
 C {lab_pin.sym} 240 1120 0 1 {name=lMNEP2_200 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 1120 0 0 {name=MPBP21
 l=1.8u
-w=0.6u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.18p ad=0.18p ps=1.8u pd=1.8u}
+as=0.6p ad=0.6p ps=4.6u pd=4.6u}
 C {lab_pin.sym} 460 1150 0 1 {name=lMPBP21_2030 lab=p2_b1}
 C {lab_pin.sym} 420 1120 0 0 {name=lMPBP21_-200 lab=p2_a4}
 C {lab_pin.sym} 460 1090 0 1 {name=lMPBP21_20-30 lab=vdd}
 C {lab_pin.sym} 460 1120 0 1 {name=lMPBP21_200 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 1120 0 0 {name=MNBP21
 l=1.8u
-w=0.3u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.09p ad=0.09p ps=1.2u pd=1.2u}
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
 C {lab_pin.sym} 680 1090 0 1 {name=lMNBP21_20-30 lab=p2_b1}
 C {lab_pin.sym} 640 1120 0 0 {name=lMNBP21_-200 lab=p2_a4}
 C {lab_pin.sym} 680 1150 0 1 {name=lMNBP21_2030 lab=vss}
 C {lab_pin.sym} 680 1120 0 1 {name=lMNBP21_200 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 1120 0 0 {name=MPBP22
 l=1.8u
-w=0.6u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.18p ad=0.18p ps=1.8u pd=1.8u}
+as=0.6p ad=0.6p ps=4.6u pd=4.6u}
 C {lab_pin.sym} 900 1150 0 1 {name=lMPBP22_2030 lab=p2_b2}
 C {lab_pin.sym} 860 1120 0 0 {name=lMPBP22_-200 lab=p2_b1}
 C {lab_pin.sym} 900 1090 0 1 {name=lMPBP22_20-30 lab=vdd}
 C {lab_pin.sym} 900 1120 0 1 {name=lMPBP22_200 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1120 0 0 {name=MNBP22
 l=1.8u
-w=0.3u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.09p ad=0.09p ps=1.2u pd=1.2u}
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
 C {lab_pin.sym} 1120 1090 0 1 {name=lMNBP22_20-30 lab=p2_b2}
 C {lab_pin.sym} 1080 1120 0 0 {name=lMNBP22_-200 lab=p2_b1}
 C {lab_pin.sym} 1120 1150 0 1 {name=lMNBP22_2030 lab=vss}

@@ -28,25 +28,41 @@ equivalent resistance, 1/(fs Cs1), and the estimate is 18.0 uVrms (noise bench, 
 ## Whole-circuit transients stopped with time-step errors
 
 The first swing, transfer, self-test and start-up runs stopped with "timestep too small" at random cycles
-(3.9 us to 100 us, a few nanoseconds after a clock edge), naming ibias or vcm, which are simply the first
-free nodes of the deck. Those nodes sat still within a microvolt. A run that saved every node showed
-trapezoidal ringing at every time step after an edge: VINP alternated by 14 mV and the decoder outputs
-by 13 mV, step after step, because the time step was far longer than the time constants of those nodes.
-These were tried on the start-up deck at ff_cold and a self-test mismatch sample at tt (hand runs,
-schematic), each of which failed with the defaults:
+(3.9 us to 255 us), a few nanoseconds after a clock edge. The message named ibias, or vcm once, which are
+the first free nodes of the deck, and those nodes sat still within a microvolt, so Newton had failed
+everywhere at once. With the trapezoidal rule, a run that saved every node also showed ringing at every
+time step after an edge (VINP alternated by 14 mV, the decoder outputs by 13 mV). A given deck failed at
+the same instant every time, and the instant stayed put when the kit's capacitors and resistors were
+swapped for ideal ones in a copy used only for this search, but moved with any change of the time grid.
+That points at a glitch in the MOS model equations that an unlucky time point lands on.
 
-| Change | Start-up, ff_cold | Self-test sample 1, tt (15 us) |
-|---|---|---|
-| 2 pF pad capacitance on IBIAS | failed | failed |
-| 1 Tohm shunt on every node (rshunt) | failed | failed |
-| 10 times more Newton iterations a step | failed | failed |
-| damped trapezoidal rule (xmu 0.3) | failed | ran through |
-| ideal resistor in place of the kit's in the bias reference | failed | not run |
-| KLU solver | failed | ran through |
-| tolerances of 10 pA and 50 uV | failed | failed |
-| Gear integration | failed | ran through |
-| Gear integration with tolerances of 10 pA and 50 uV | ran through | ran through |
+Hand runs of the start-up deck (ss_cold, ff_cold) and self-test decks (tt and its mismatch samples), all
+schematic, tried these in turn:
 
-The bench fixture now uses Gear integration, a 1 Tohm shunt, an abstol of 10 pA and a vntol of 50 uV. The
-pad capacitance stays, because the pin has it. Gear costs about 1.3 to 1.8 times the CPU time of the
-trapezoidal rule on these decks.
+| Change | Result |
+|---|---|
+| 2 pF pad capacitance on IBIAS | failure moved |
+| 1 Tohm shunt on every node (rshunt) | failure moved |
+| 10 and 5 times more Newton iterations a step | same failure instant |
+| gmin of 1e-10 and 1e-9 | same failure instant |
+| damped trapezoidal rule (xmu 0.3) | failed |
+| KLU solver | failed |
+| 1 fF on every node (cshunt), or 2 to 10 fF on clock generator or comparator nodes | failed |
+| Gear integration | failed |
+| Gear, abstol 10 pA and vntol 50 uV | 4 of 5 self-test runs at tt failed |
+| the same with reltol 1e-4 | no failure in 45 minutes, but about twice the CPU time |
+| the same with a 5 ns maximum step (in place of 10 ns) | no failure in the full start-up deck at ss_cold, nor in five runs of a copy without the integrators (which had failed 3 times in 5), and no slower |
+
+None of these removed the failures on the long runs: with Gear, the eased tolerances and a 5 ns step,
+13 of 16 runs at the four corners still stopped, between 51 us and 255 us. A search on a copy of the
+start-up deck without the integrators (which fails 3 times in 5 over five slightly different maximum
+steps) found the trigger. Without the switch decoder or without the bias block it ran through 5 times in
+5, and with the clock generator's delay inverters at 1 um length (in place of 2.2 and 1.8 um) or at the
+same lengths but 1 and 2 um wide (in place of 0.3 and 0.6 um) it also ran through 5 times in 5. The
+narrow long-channel inverters of the delay chains, which swing rail to rail, are what the model trips on.
+
+The delay inverters are now 1 um (NMOS) and 2 um (PMOS) wide at the same lengths. Their delay scales with
+length squared and barely with width, so the phases keep their timing (clock generator bench: non-overlap
+5.14 ns before and 5.28 ns after at tt, 6.09 and 6.26 ns at ss_cold, 3.84 and 3.96 ns at ff_cold; ph1 to
+ph1d 1.76 and 1.54 ns at tt). The whole-circuit benches keep Gear integration, abstol 10 pA, vntol 50 uV, a
+1 Tohm shunt and a 5 ns maximum step. The pad capacitance stays, because the pin has it.
