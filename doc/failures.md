@@ -53,8 +53,9 @@ schematic, tried these in turn:
 | the same with reltol 1e-4 | no failure in 45 minutes, but about twice the CPU time |
 | the same with a 5 ns maximum step (in place of 10 ns) | no failure in the full start-up deck at ss_cold, nor in five runs of a copy without the integrators (which had failed 3 times in 5), and no slower |
 
-None of these removed the failures on the long runs: with Gear, the eased tolerances and a 5 ns step,
-13 of 16 runs at the four corners still stopped, between 51 us and 255 us. A search on a copy of the
+None of these removed the failures on the long runs. With Gear, the eased tolerances and a 5 ns step,
+9 of 13 self-test, swing and transfer runs at the four corners still stopped, between 51 us and 149 us
+(two ran through and two were stopped unfinished). A search on a copy of the
 start-up deck without the integrators (which fails 3 times in 5 over five slightly different maximum
 steps) found the trigger. Without the switch decoder or without the bias block it ran through 5 times in
 5, and with the clock generator's delay inverters at 1 um length (in place of 2.2 and 1.8 um) or at the
