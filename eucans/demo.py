@@ -21,6 +21,16 @@ TYPICAL = """.lib cornerMOSlv.lib mos_tt
 """
 
 
+def subcircuit(path):
+    """An xschem leaf netlist wrapped as a subcircuit, its ports in the order of its pin lines."""
+    lines = Path(path).read_text().splitlines()
+    ports = [line.split()[1] for line in lines if line.split()[:1] in (["*.ipin"], ["*.opin"], ["*.iopin"])]
+    if not ports:
+        raise spicerun.SimulationError(f"{path} has no pin lines")
+    body = [line for line in lines if line.strip() and not line.startswith("*") and line.strip().lower() != ".end"]
+    return "\n".join([f".subckt {Path(path).stem} {' '.join(ports)}"] + body + [".ends", ""])
+
+
 def plot(waves, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -56,9 +66,9 @@ def main(argv=None):
         print("demo failed: no cell netlists in build/xschem (run make netlists)", file=sys.stderr)
         return 1
     netlist = folder / "cells.spice"
-    netlist.write_text("".join(f".include {cell}\n" for cell in cells))
     os.environ.setdefault("SPICE_USERINIT_DIR", str(spicerun.ROOT / "build" / "spice"))
     try:
+        netlist.write_text("\n".join(subcircuit(cell) for cell in cells))
         spicerun.run("demo", spicerun.deck_body(spicerun.ROOT / "benches" / "demo.sp"), folder, header, netlist)
         waves = measure.read_waves(folder / "wave.txt")
         (ones,) = measure.count_windows(waves, CYCLES)

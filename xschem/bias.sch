@@ -37,6 +37,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3p ad=3p ps=20.6u pd=20.6u}
+T {reference cascode, the resistor sets its margin} 265 32 0 0 0.15 0.15 {name=why_MNMC}
 C {lab_pin.sym} 260 -30 0 1 {name=l3 lab=refg}
 C {lab_pin.sym} 220 0 0 0 {name=l4 lab=ibias}
 C {lab_pin.sym} 260 30 0 1 {name=l5 lab=refm}
@@ -50,6 +51,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.5p ad=4.5p ps=30.9u pd=30.9u}
+T {reference mirror, same as the branch mirrors} 505 32 0 0 0.15 0.15 {name=why_MNMS}
 C {lab_pin.sym} 500 -30 0 1 {name=l7 lab=refm}
 C {lab_pin.sym} 460 0 0 0 {name=l8 lab=refg}
 C {lab_pin.sym} 500 30 0 1 {name=l9 lab=vss}
@@ -64,6 +66,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.85p ad=5.85p ps=39.9u pd=39.9u}
+T {PMOS mirror, long L for matching} 25 232 0 0 0.15 0.15 {name=why_MPS1A}
 C {lab_pin.sym} 20 170 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l12 lab=vbp1}
 C {lab_pin.sym} 20 230 0 1 {name=l13 lab=psrc1a}
@@ -77,6 +80,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.75p ad=6.75p ps=45.9u pd=45.9u}
+T {PMOS cascode, wide for a low Vdsat} 265 232 0 0 0.15 0.15 {name=why_MPC1A}
 C {lab_pin.sym} 260 170 0 1 {name=l15 lab=psrc1a}
 C {lab_pin.sym} 220 200 0 0 {name=l16 lab=vbpc1}
 C {lab_pin.sym} 260 230 0 1 {name=l17 lab=vbp1}
@@ -100,6 +104,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3p ad=3p ps=20.6u pd=20.6u}
+T {NMOS cascode on the IBIAS gate line} 745 232 0 0 0.15 0.15 {name=why_MNC1A}
 C {lab_pin.sym} 740 170 0 1 {name=l21 lab=vbpc1}
 C {lab_pin.sym} 700 200 0 0 {name=l22 lab=ibias}
 C {lab_pin.sym} 740 230 0 1 {name=l23 lab=nsrc1a}
@@ -113,6 +118,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.5p ad=4.5p ps=30.9u pd=30.9u}
+T {NMOS mirror, copies IBIAS into the branch} 985 232 0 0 0.15 0.15 {name=why_MNS1A}
 C {lab_pin.sym} 980 170 0 1 {name=l25 lab=nsrc1a}
 C {lab_pin.sym} 940 200 0 0 {name=l26 lab=refg}
 C {lab_pin.sym} 980 230 0 1 {name=l27 lab=vss}
@@ -127,6 +133,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.85p ad=5.85p ps=39.9u pd=39.9u}
+T {PMOS mirror, long L for matching} 25 432 0 0 0.15 0.15 {name=why_MPS1B}
 C {lab_pin.sym} 20 370 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} -20 400 0 0 {name=l30 lab=vbp1}
 C {lab_pin.sym} 20 430 0 1 {name=l31 lab=psrc1b}
@@ -140,6 +147,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.75p ad=6.75p ps=45.9u pd=45.9u}
+T {PMOS cascode, wide for a low Vdsat} 265 432 0 0 0.15 0.15 {name=why_MPC1B}
 C {lab_pin.sym} 260 370 0 1 {name=l33 lab=psrc1b}
 C {lab_pin.sym} 220 400 0 0 {name=l34 lab=vbpc1}
 C {lab_pin.sym} 260 430 0 1 {name=l35 lab=vbnc1}
@@ -163,6 +171,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.5p ad=1.5p ps=10.6u pd=10.6u}
+T {cascode of the vbn diode} 745 432 0 0 0.15 0.15 {name=why_MNC1B}
 C {lab_pin.sym} 740 370 0 1 {name=l39 lab=vbn1}
 C {lab_pin.sym} 700 400 0 0 {name=l40 lab=vbnc1}
 C {lab_pin.sym} 740 430 0 1 {name=l41 lab=nsrc1b}
@@ -176,6 +185,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.8p ad=1.8p ps=12.6u pd=12.6u}
+T {vbn diode, its ratio to the OTA sinks sets their current} 985 432 0 0 0.15 0.15 {name=why_MNS1B}
 C {lab_pin.sym} 980 370 0 1 {name=l43 lab=nsrc1b}
 C {lab_pin.sym} 940 400 0 0 {name=l44 lab=vbn1}
 C {lab_pin.sym} 980 430 0 1 {name=l45 lab=vss}
@@ -198,6 +208,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.6p ad=3.6p ps=24.9u pd=24.9u}
+T {PMOS mirror, long L for matching} 25 632 0 0 0.15 0.15 {name=why_MPS2A}
 C {lab_pin.sym} 20 570 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} -20 600 0 0 {name=l50 lab=vbp2}
 C {lab_pin.sym} 20 630 0 1 {name=l51 lab=psrc2a}
@@ -211,6 +222,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6p ad=6p ps=41.5u pd=41.5u}
+T {PMOS cascode, wide for a low Vdsat} 265 632 0 0 0.15 0.15 {name=why_MPC2A}
 C {lab_pin.sym} 260 570 0 1 {name=l53 lab=psrc2a}
 C {lab_pin.sym} 220 600 0 0 {name=l54 lab=vbpc2}
 C {lab_pin.sym} 260 630 0 1 {name=l55 lab=vbp2}
@@ -234,6 +246,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3p ad=3p ps=20.6u pd=20.6u}
+T {NMOS cascode on the IBIAS gate line} 745 632 0 0 0.15 0.15 {name=why_MNC2A}
 C {lab_pin.sym} 740 570 0 1 {name=l59 lab=vbpc2}
 C {lab_pin.sym} 700 600 0 0 {name=l60 lab=ibias}
 C {lab_pin.sym} 740 630 0 1 {name=l61 lab=nsrc2a}
@@ -247,6 +260,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.5p ad=4.5p ps=30.9u pd=30.9u}
+T {NMOS mirror, copies IBIAS into the branch} 985 632 0 0 0.15 0.15 {name=why_MNS2A}
 C {lab_pin.sym} 980 570 0 1 {name=l63 lab=nsrc2a}
 C {lab_pin.sym} 940 600 0 0 {name=l64 lab=refg}
 C {lab_pin.sym} 980 630 0 1 {name=l65 lab=vss}
@@ -261,6 +275,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.6p ad=3.6p ps=24.9u pd=24.9u}
+T {PMOS mirror, long L for matching} 25 832 0 0 0.15 0.15 {name=why_MPS2B}
 C {lab_pin.sym} 20 770 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l68 lab=vbp2}
 C {lab_pin.sym} 20 830 0 1 {name=l69 lab=psrc2b}
@@ -274,6 +289,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6p ad=6p ps=41.5u pd=41.5u}
+T {PMOS cascode, wide for a low Vdsat} 265 832 0 0 0.15 0.15 {name=why_MPC2B}
 C {lab_pin.sym} 260 770 0 1 {name=l71 lab=psrc2b}
 C {lab_pin.sym} 220 800 0 0 {name=l72 lab=vbpc2}
 C {lab_pin.sym} 260 830 0 1 {name=l73 lab=vbnc2}
@@ -297,6 +313,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.8p ad=1.8p ps=12.9u pd=12.9u}
+T {cascode of the vbn diode} 745 832 0 0 0.15 0.15 {name=why_MNC2B}
 C {lab_pin.sym} 740 770 0 1 {name=l77 lab=vbn2}
 C {lab_pin.sym} 700 800 0 0 {name=l78 lab=vbnc2}
 C {lab_pin.sym} 740 830 0 1 {name=l79 lab=nsrc2b}
@@ -310,6 +327,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.2p ad=1.2p ps=8.6u pd=8.6u}
+T {vbn diode, its ratio to the OTA sinks sets their current} 985 832 0 0 0.15 0.15 {name=why_MNS2B}
 C {lab_pin.sym} 980 770 0 1 {name=l81 lab=nsrc2b}
 C {lab_pin.sym} 940 800 0 0 {name=l82 lab=vbn2}
 C {lab_pin.sym} 980 830 0 1 {name=l83 lab=vss}

@@ -21,6 +21,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.2p ad=1.2p ps=8.6u pd=8.6u}
+T {clocked tail, strong for 50 ns decisions} 25 32 0 0 0.15 0.15 {name=why_MTAIL}
 C {lab_pin.sym} 20 -30 0 1 {name=lMTAIL_20-30 lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=lMTAIL_-200 lab=clk}
 C {lab_pin.sym} 20 30 0 1 {name=lMTAIL_2030 lab=vss}
@@ -34,6 +35,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.2p ad=1.2p ps=8.6u pd=8.6u}
+T {input pair, L 0.5 um for offset} 245 32 0 0 0.15 0.15 {name=why_MINP}
 C {lab_pin.sym} 240 -30 0 1 {name=lMINP_20-30 lab=x}
 C {lab_pin.sym} 200 0 0 0 {name=lMINP_-200 lab=inp}
 C {lab_pin.sym} 240 30 0 1 {name=lMINP_2030 lab=tail}
@@ -47,6 +49,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.2p ad=1.2p ps=8.6u pd=8.6u}
+T {input pair, L 0.5 um for offset} 465 32 0 0 0.15 0.15 {name=why_MINN}
 C {lab_pin.sym} 460 -30 0 1 {name=lMINN_20-30 lab=y}
 C {lab_pin.sym} 420 0 0 0 {name=lMINN_-200 lab=inn}
 C {lab_pin.sym} 460 30 0 1 {name=lMINN_2030 lab=tail}
@@ -60,6 +63,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+T {cross-coupled latch, minimum L for fast regeneration} 685 32 0 0 0.15 0.15 {name=why_MLN1}
 C {lab_pin.sym} 680 -30 0 1 {name=lMLN1_20-30 lab=a}
 C {lab_pin.sym} 640 0 0 0 {name=lMLN1_-200 lab=b}
 C {lab_pin.sym} 680 30 0 1 {name=lMLN1_2030 lab=x}
@@ -73,6 +77,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+T {cross-coupled latch, minimum L for fast regeneration} 905 32 0 0 0.15 0.15 {name=why_MLN2}
 C {lab_pin.sym} 900 -30 0 1 {name=lMLN2_20-30 lab=b}
 C {lab_pin.sym} 860 0 0 0 {name=lMLN2_-200 lab=a}
 C {lab_pin.sym} 900 30 0 1 {name=lMLN2_2030 lab=y}
@@ -86,6 +91,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+T {cross-coupled latch, minimum L for fast regeneration} 1125 32 0 0 0.15 0.15 {name=why_MLP1}
 C {lab_pin.sym} 1120 30 0 1 {name=lMLP1_2030 lab=a}
 C {lab_pin.sym} 1080 0 0 0 {name=lMLP1_-200 lab=b}
 C {lab_pin.sym} 1120 -30 0 1 {name=lMLP1_20-30 lab=vdd}
@@ -99,6 +105,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+T {cross-coupled latch, minimum L for fast regeneration} 1345 32 0 0 0.15 0.15 {name=why_MLP2}
 C {lab_pin.sym} 1340 30 0 1 {name=lMLP2_2030 lab=b}
 C {lab_pin.sym} 1300 0 0 0 {name=lMLP2_-200 lab=a}
 C {lab_pin.sym} 1340 -30 0 1 {name=lMLP2_20-30 lab=vdd}
@@ -112,6 +119,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+T {precharge, minimum size} 1565 32 0 0 0.15 0.15 {name=why_MPRA}
 C {lab_pin.sym} 1560 30 0 1 {name=lMPRA_2030 lab=a}
 C {lab_pin.sym} 1520 0 0 0 {name=lMPRA_-200 lab=clk}
 C {lab_pin.sym} 1560 -30 0 1 {name=lMPRA_20-30 lab=vdd}
@@ -125,6 +133,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+T {precharge, minimum size} 25 192 0 0 0.15 0.15 {name=why_MPRB}
 C {lab_pin.sym} 20 190 0 1 {name=lMPRB_2030 lab=b}
 C {lab_pin.sym} -20 160 0 0 {name=lMPRB_-200 lab=clk}
 C {lab_pin.sym} 20 130 0 1 {name=lMPRB_20-30 lab=vdd}
@@ -138,6 +147,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+T {precharge, minimum size} 245 192 0 0 0.15 0.15 {name=why_MPRX}
 C {lab_pin.sym} 240 190 0 1 {name=lMPRX_2030 lab=x}
 C {lab_pin.sym} 200 160 0 0 {name=lMPRX_-200 lab=clk}
 C {lab_pin.sym} 240 130 0 1 {name=lMPRX_20-30 lab=vdd}
@@ -151,6 +161,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+T {precharge, minimum size} 465 192 0 0 0.15 0.15 {name=why_MPRY}
 C {lab_pin.sym} 460 190 0 1 {name=lMPRY_2030 lab=y}
 C {lab_pin.sym} 420 160 0 0 {name=lMPRY_-200 lab=clk}
 C {lab_pin.sym} 460 130 0 1 {name=lMPRY_20-30 lab=vdd}
@@ -164,6 +175,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+T {buffer between latch and SR latch, minimum size} 685 192 0 0 0.15 0.15 {name=why_MPBA1}
 C {lab_pin.sym} 680 190 0 1 {name=lMPBA1_2030 lab=an}
 C {lab_pin.sym} 640 160 0 0 {name=lMPBA1_-200 lab=a}
 C {lab_pin.sym} 680 130 0 1 {name=lMPBA1_20-30 lab=vdd}
@@ -177,6 +189,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.15p ad=0.15p ps=1.6u pd=1.6u}
+T {buffer between latch and SR latch, minimum size} 905 192 0 0 0.15 0.15 {name=why_MNBA1}
 C {lab_pin.sym} 900 130 0 1 {name=lMNBA1_20-30 lab=an}
 C {lab_pin.sym} 860 160 0 0 {name=lMNBA1_-200 lab=a}
 C {lab_pin.sym} 900 190 0 1 {name=lMNBA1_2030 lab=vss}
@@ -190,6 +203,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+T {buffer between latch and SR latch, minimum size} 1125 192 0 0 0.15 0.15 {name=why_MPBA2}
 C {lab_pin.sym} 1120 190 0 1 {name=lMPBA2_2030 lab=set}
 C {lab_pin.sym} 1080 160 0 0 {name=lMPBA2_-200 lab=an}
 C {lab_pin.sym} 1120 130 0 1 {name=lMPBA2_20-30 lab=vdd}
@@ -203,6 +217,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.15p ad=0.15p ps=1.6u pd=1.6u}
+T {buffer between latch and SR latch, minimum size} 1345 192 0 0 0.15 0.15 {name=why_MNBA2}
 C {lab_pin.sym} 1340 130 0 1 {name=lMNBA2_20-30 lab=set}
 C {lab_pin.sym} 1300 160 0 0 {name=lMNBA2_-200 lab=an}
 C {lab_pin.sym} 1340 190 0 1 {name=lMNBA2_2030 lab=vss}
@@ -216,6 +231,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+T {buffer between latch and SR latch, minimum size} 1565 192 0 0 0.15 0.15 {name=why_MPBB1}
 C {lab_pin.sym} 1560 190 0 1 {name=lMPBB1_2030 lab=bn}
 C {lab_pin.sym} 1520 160 0 0 {name=lMPBB1_-200 lab=b}
 C {lab_pin.sym} 1560 130 0 1 {name=lMPBB1_20-30 lab=vdd}
@@ -229,6 +245,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.15p ad=0.15p ps=1.6u pd=1.6u}
+T {buffer between latch and SR latch, minimum size} 25 352 0 0 0.15 0.15 {name=why_MNBB1}
 C {lab_pin.sym} 20 290 0 1 {name=lMNBB1_20-30 lab=bn}
 C {lab_pin.sym} -20 320 0 0 {name=lMNBB1_-200 lab=b}
 C {lab_pin.sym} 20 350 0 1 {name=lMNBB1_2030 lab=vss}
@@ -242,6 +259,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+T {buffer between latch and SR latch, minimum size} 245 352 0 0 0.15 0.15 {name=why_MPBB2}
 C {lab_pin.sym} 240 350 0 1 {name=lMPBB2_2030 lab=clr}
 C {lab_pin.sym} 200 320 0 0 {name=lMPBB2_-200 lab=bn}
 C {lab_pin.sym} 240 290 0 1 {name=lMPBB2_20-30 lab=vdd}
@@ -255,6 +273,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.15p ad=0.15p ps=1.6u pd=1.6u}
+T {buffer between latch and SR latch, minimum size} 465 352 0 0 0.15 0.15 {name=why_MNBB2}
 C {lab_pin.sym} 460 290 0 1 {name=lMNBB2_20-30 lab=clr}
 C {lab_pin.sym} 420 320 0 0 {name=lMNBB2_-200 lab=bn}
 C {lab_pin.sym} 460 350 0 1 {name=lMNBB2_2030 lab=vss}
@@ -268,6 +287,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+T {NAND SR latch, minimum size} 685 352 0 0 0.15 0.15 {name=why_MPQ0}
 C {lab_pin.sym} 680 350 0 1 {name=lMPQ0_2030 lab=q_p}
 C {lab_pin.sym} 640 320 0 0 {name=lMPQ0_-200 lab=vss}
 C {lab_pin.sym} 680 290 0 1 {name=lMPQ0_20-30 lab=vdd}
@@ -281,6 +301,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+T {NAND SR latch, minimum size} 905 352 0 0 0.15 0.15 {name=why_MPQ1}
 C {lab_pin.sym} 900 350 0 1 {name=lMPQ1_2030 lab=q}
 C {lab_pin.sym} 860 320 0 0 {name=lMPQ1_-200 lab=set}
 C {lab_pin.sym} 900 290 0 1 {name=lMPQ1_20-30 lab=q_p}
@@ -294,6 +315,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+T {NAND SR latch, minimum size} 1125 352 0 0 0.15 0.15 {name=why_MPQ2}
 C {lab_pin.sym} 1120 350 0 1 {name=lMPQ2_2030 lab=q}
 C {lab_pin.sym} 1080 320 0 0 {name=lMPQ2_-200 lab=qb}
 C {lab_pin.sym} 1120 290 0 1 {name=lMPQ2_20-30 lab=q_p}
@@ -307,6 +329,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+T {NAND SR latch, minimum size} 1345 352 0 0 0.15 0.15 {name=why_MNQ0}
 C {lab_pin.sym} 1340 290 0 1 {name=lMNQ0_20-30 lab=q}
 C {lab_pin.sym} 1300 320 0 0 {name=lMNQ0_-200 lab=set}
 C {lab_pin.sym} 1340 350 0 1 {name=lMNQ0_2030 lab=q_n}
@@ -320,6 +343,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+T {NAND SR latch, minimum size} 1565 352 0 0 0.15 0.15 {name=why_MNQ1}
 C {lab_pin.sym} 1560 290 0 1 {name=lMNQ1_20-30 lab=q_n}
 C {lab_pin.sym} 1520 320 0 0 {name=lMNQ1_-200 lab=qb}
 C {lab_pin.sym} 1560 350 0 1 {name=lMNQ1_2030 lab=vss}
@@ -333,6 +357,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+T {NAND SR latch, minimum size} 25 512 0 0 0.15 0.15 {name=why_MNQ2}
 C {lab_pin.sym} 20 450 0 1 {name=lMNQ2_20-30 lab=q}
 C {lab_pin.sym} -20 480 0 0 {name=lMNQ2_-200 lab=vss}
 C {lab_pin.sym} 20 510 0 1 {name=lMNQ2_2030 lab=vss}
@@ -346,6 +371,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+T {NAND SR latch, minimum size} 245 512 0 0 0.15 0.15 {name=why_MPQB0}
 C {lab_pin.sym} 240 510 0 1 {name=lMPQB0_2030 lab=qb_p}
 C {lab_pin.sym} 200 480 0 0 {name=lMPQB0_-200 lab=rst}
 C {lab_pin.sym} 240 450 0 1 {name=lMPQB0_20-30 lab=vdd}
@@ -359,6 +385,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+T {NAND SR latch, minimum size} 465 512 0 0 0.15 0.15 {name=why_MPQB1}
 C {lab_pin.sym} 460 510 0 1 {name=lMPQB1_2030 lab=qb}
 C {lab_pin.sym} 420 480 0 0 {name=lMPQB1_-200 lab=clr}
 C {lab_pin.sym} 460 450 0 1 {name=lMPQB1_20-30 lab=qb_p}
@@ -372,6 +399,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+T {NAND SR latch, minimum size} 685 512 0 0 0.15 0.15 {name=why_MPQB2}
 C {lab_pin.sym} 680 510 0 1 {name=lMPQB2_2030 lab=qb}
 C {lab_pin.sym} 640 480 0 0 {name=lMPQB2_-200 lab=q}
 C {lab_pin.sym} 680 450 0 1 {name=lMPQB2_20-30 lab=qb_p}
@@ -385,6 +413,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+T {NAND SR latch, minimum size} 905 512 0 0 0.15 0.15 {name=why_MNQB0}
 C {lab_pin.sym} 900 450 0 1 {name=lMNQB0_20-30 lab=qb}
 C {lab_pin.sym} 860 480 0 0 {name=lMNQB0_-200 lab=clr}
 C {lab_pin.sym} 900 510 0 1 {name=lMNQB0_2030 lab=qb_n}
@@ -398,6 +427,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+T {NAND SR latch, minimum size} 1125 512 0 0 0.15 0.15 {name=why_MNQB1}
 C {lab_pin.sym} 1120 450 0 1 {name=lMNQB1_20-30 lab=qb_n}
 C {lab_pin.sym} 1080 480 0 0 {name=lMNQB1_-200 lab=q}
 C {lab_pin.sym} 1120 510 0 1 {name=lMNQB1_2030 lab=vss}
@@ -411,6 +441,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+T {NAND SR latch, minimum size} 1345 512 0 0 0.15 0.15 {name=why_MNQB2}
 C {lab_pin.sym} 1340 450 0 1 {name=lMNQB2_20-30 lab=qb}
 C {lab_pin.sym} 1300 480 0 0 {name=lMNQB2_-200 lab=rst}
 C {lab_pin.sym} 1340 510 0 1 {name=lMNQB2_2030 lab=vss}

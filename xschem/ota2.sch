@@ -29,6 +29,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6p ad=6p ps=41.5u pd=41.5u}
+T {tail, sized for 3 MHz GBW at 25 uA} 25 32 0 0 0.15 0.15 {name=why_MPT}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=tail}
@@ -42,6 +43,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.25p ad=2.25p ps=15.9u pd=15.9u}
+T {input, 10u/1u, noise is divided by the loop} 265 32 0 0 0.15 0.15 {name=why_MPI1}
 C {lab_pin.sym} 260 -30 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 220 0 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 260 30 0 1 {name=l7 lab=folda}
@@ -55,6 +57,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.25p ad=2.25p ps=15.9u pd=15.9u}
+T {input, 10u/1u, noise is divided by the loop} 505 32 0 0 0.15 0.15 {name=why_MPI2}
 C {lab_pin.sym} 500 -30 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 460 0 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 500 30 0 1 {name=l11 lab=foldb}
@@ -68,6 +71,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.8p ad=1.8p ps=12.9u pd=12.9u}
+T {sink, long L for output resistance} 745 32 0 0 0.15 0.15 {name=why_MNS1}
 C {lab_pin.sym} 740 -30 0 1 {name=l13 lab=folda}
 C {lab_pin.sym} 700 0 0 0 {name=l14 lab=cmc}
 C {lab_pin.sym} 740 30 0 1 {name=l15 lab=vss}
@@ -81,6 +85,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.8p ad=1.8p ps=12.9u pd=12.9u}
+T {sink, long L for output resistance} 985 32 0 0 0.15 0.15 {name=why_MNS2}
 C {lab_pin.sym} 980 -30 0 1 {name=l17 lab=foldb}
 C {lab_pin.sym} 940 0 0 0 {name=l18 lab=cmc}
 C {lab_pin.sym} 980 30 0 1 {name=l19 lab=vss}
@@ -94,6 +99,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.8p ad=1.8p ps=12.9u pd=12.9u}
+T {cascode, short L for the folding pole} 1225 32 0 0 0.15 0.15 {name=why_MNC1}
 C {lab_pin.sym} 1220 -30 0 1 {name=l21 lab=outn}
 C {lab_pin.sym} 1180 0 0 0 {name=l22 lab=boosta}
 C {lab_pin.sym} 1220 30 0 1 {name=l23 lab=folda}
@@ -107,6 +113,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.8p ad=1.8p ps=12.9u pd=12.9u}
+T {cascode, short L for the folding pole} 1465 32 0 0 0.15 0.15 {name=why_MNC2}
 C {lab_pin.sym} 1460 -30 0 1 {name=l25 lab=outp}
 C {lab_pin.sym} 1420 0 0 0 {name=l26 lab=boostb}
 C {lab_pin.sym} 1460 30 0 1 {name=l27 lab=foldb}
@@ -120,6 +127,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6p ad=6p ps=41.5u pd=41.5u}
+T {cascode, wide for headroom at 0.6 V out} 1705 32 0 0 0.15 0.15 {name=why_MPC1}
 C {lab_pin.sym} 1700 -30 0 1 {name=l29 lab=srca}
 C {lab_pin.sym} 1660 0 0 0 {name=l30 lab=vbpc}
 C {lab_pin.sym} 1700 30 0 1 {name=l31 lab=outn}
@@ -133,6 +141,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6p ad=6p ps=41.5u pd=41.5u}
+T {cascode, wide for headroom at 0.6 V out} 25 232 0 0 0.15 0.15 {name=why_MPC2}
 C {lab_pin.sym} 20 170 0 1 {name=l33 lab=srcb}
 C {lab_pin.sym} -20 200 0 0 {name=l34 lab=vbpc}
 C {lab_pin.sym} 20 230 0 1 {name=l35 lab=outp}
@@ -146,6 +155,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.6p ad=3.6p ps=24.9u pd=24.9u}
+T {source, half the cascode current} 265 232 0 0 0.15 0.15 {name=why_MPS1}
 C {lab_pin.sym} 260 170 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 220 200 0 0 {name=l38 lab=vbp}
 C {lab_pin.sym} 260 230 0 1 {name=l39 lab=srca}
@@ -159,6 +169,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.6p ad=3.6p ps=24.9u pd=24.9u}
+T {source, half the cascode current} 505 232 0 0 0.15 0.15 {name=why_MPS2}
 C {lab_pin.sym} 500 170 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 460 200 0 0 {name=l42 lab=vbp}
 C {lab_pin.sym} 500 230 0 1 {name=l43 lab=srcb}
@@ -173,6 +184,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+T {gain booster, small, drives the cascode gate} 25 432 0 0 0.15 0.15 {name=why_MNB1}
 C {lab_pin.sym} 20 370 0 1 {name=l45 lab=boosta}
 C {lab_pin.sym} -20 400 0 0 {name=l46 lab=folda}
 C {lab_pin.sym} 20 430 0 1 {name=l47 lab=vss}
@@ -186,6 +198,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+T {gain booster, small, drives the cascode gate} 265 432 0 0 0.15 0.15 {name=why_MNB2}
 C {lab_pin.sym} 260 370 0 1 {name=l49 lab=boostb}
 C {lab_pin.sym} 220 400 0 0 {name=l50 lab=foldb}
 C {lab_pin.sym} 260 430 0 1 {name=l51 lab=vss}
@@ -199,6 +212,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.96p ad=0.96p ps=7u pd=7u}
+T {booster load, a copy of the source} 505 432 0 0 0.15 0.15 {name=why_MPB1}
 C {lab_pin.sym} 500 370 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 460 400 0 0 {name=l54 lab=vbp}
 C {lab_pin.sym} 500 430 0 1 {name=l55 lab=boosta}
@@ -212,6 +226,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.96p ad=0.96p ps=7u pd=7u}
+T {booster load, a copy of the source} 745 432 0 0 0.15 0.15 {name=why_MPB2}
 C {lab_pin.sym} 740 370 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 700 400 0 0 {name=l58 lab=vbp}
 C {lab_pin.sym} 740 430 0 1 {name=l59 lab=boostb}
@@ -258,6 +273,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+T {CMFB refresh switch, minimum for low injection} 985 632 0 0 0.15 0.15 {name=why_MNR1}
 C {lab_pin.sym} 980 570 0 1 {name=l69 lab=topa}
 C {lab_pin.sym} 940 600 0 0 {name=l70 lab=ph1}
 C {lab_pin.sym} 980 630 0 1 {name=l71 lab=vcm}
@@ -271,6 +287,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+T {CMFB refresh switch, minimum for low injection} 1225 632 0 0 0.15 0.15 {name=why_MPR1}
 C {lab_pin.sym} 1220 570 0 1 {name=l73 lab=vcm}
 C {lab_pin.sym} 1180 600 0 0 {name=l74 lab=ph1b}
 C {lab_pin.sym} 1220 630 0 1 {name=l75 lab=topa}
@@ -284,6 +301,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+T {CMFB refresh switch, minimum for low injection} 1465 632 0 0 0.15 0.15 {name=why_MNR2}
 C {lab_pin.sym} 1460 570 0 1 {name=l77 lab=bota}
 C {lab_pin.sym} 1420 600 0 0 {name=l78 lab=ph1}
 C {lab_pin.sym} 1460 630 0 1 {name=l79 lab=vbn}
@@ -297,6 +315,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+T {CMFB refresh switch, minimum for low injection} 1705 632 0 0 0.15 0.15 {name=why_MPR2}
 C {lab_pin.sym} 1700 570 0 1 {name=l81 lab=vbn}
 C {lab_pin.sym} 1660 600 0 0 {name=l82 lab=ph1b}
 C {lab_pin.sym} 1700 630 0 1 {name=l83 lab=bota}
@@ -310,6 +329,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+T {CMFB refresh switch, minimum for low injection} 25 832 0 0 0.15 0.15 {name=why_MNR3}
 C {lab_pin.sym} 20 770 0 1 {name=l85 lab=topb}
 C {lab_pin.sym} -20 800 0 0 {name=l86 lab=ph1}
 C {lab_pin.sym} 20 830 0 1 {name=l87 lab=vcm}
@@ -323,6 +343,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+T {CMFB refresh switch, minimum for low injection} 265 832 0 0 0.15 0.15 {name=why_MPR3}
 C {lab_pin.sym} 260 770 0 1 {name=l89 lab=vcm}
 C {lab_pin.sym} 220 800 0 0 {name=l90 lab=ph1b}
 C {lab_pin.sym} 260 830 0 1 {name=l91 lab=topb}
@@ -336,6 +357,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+T {CMFB refresh switch, minimum for low injection} 505 832 0 0 0.15 0.15 {name=why_MNR4}
 C {lab_pin.sym} 500 770 0 1 {name=l93 lab=botb}
 C {lab_pin.sym} 460 800 0 0 {name=l94 lab=ph1}
 C {lab_pin.sym} 500 830 0 1 {name=l95 lab=vbn}
@@ -349,6 +371,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+T {CMFB refresh switch, minimum for low injection} 745 832 0 0 0.15 0.15 {name=why_MPR4}
 C {lab_pin.sym} 740 770 0 1 {name=l97 lab=vbn}
 C {lab_pin.sym} 700 800 0 0 {name=l98 lab=ph1b}
 C {lab_pin.sym} 740 830 0 1 {name=l99 lab=botb}
@@ -362,6 +385,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+T {CMFB transfer switch, minimum for low injection} 985 832 0 0 0.15 0.15 {name=why_MNF1}
 C {lab_pin.sym} 980 770 0 1 {name=l101 lab=topa}
 C {lab_pin.sym} 940 800 0 0 {name=l102 lab=ph2}
 C {lab_pin.sym} 980 830 0 1 {name=l103 lab=outp}
@@ -375,6 +399,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+T {CMFB transfer switch, minimum for low injection} 1225 832 0 0 0.15 0.15 {name=why_MPF1}
 C {lab_pin.sym} 1220 770 0 1 {name=l105 lab=outp}
 C {lab_pin.sym} 1180 800 0 0 {name=l106 lab=ph2b}
 C {lab_pin.sym} 1220 830 0 1 {name=l107 lab=topa}
@@ -388,6 +413,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+T {CMFB transfer switch, minimum for low injection} 1465 832 0 0 0.15 0.15 {name=why_MNF2}
 C {lab_pin.sym} 1460 770 0 1 {name=l109 lab=bota}
 C {lab_pin.sym} 1420 800 0 0 {name=l110 lab=ph2}
 C {lab_pin.sym} 1460 830 0 1 {name=l111 lab=cmc}
@@ -401,6 +427,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+T {CMFB transfer switch, minimum for low injection} 1705 832 0 0 0.15 0.15 {name=why_MPF2}
 C {lab_pin.sym} 1700 770 0 1 {name=l113 lab=cmc}
 C {lab_pin.sym} 1660 800 0 0 {name=l114 lab=ph2b}
 C {lab_pin.sym} 1700 830 0 1 {name=l115 lab=bota}
@@ -414,6 +441,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+T {CMFB transfer switch, minimum for low injection} 25 1032 0 0 0.15 0.15 {name=why_MNF3}
 C {lab_pin.sym} 20 970 0 1 {name=l117 lab=topb}
 C {lab_pin.sym} -20 1000 0 0 {name=l118 lab=ph2}
 C {lab_pin.sym} 20 1030 0 1 {name=l119 lab=outn}
@@ -427,6 +455,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+T {CMFB transfer switch, minimum for low injection} 265 1032 0 0 0.15 0.15 {name=why_MPF3}
 C {lab_pin.sym} 260 970 0 1 {name=l121 lab=outn}
 C {lab_pin.sym} 220 1000 0 0 {name=l122 lab=ph2b}
 C {lab_pin.sym} 260 1030 0 1 {name=l123 lab=topb}
@@ -440,6 +469,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+T {CMFB transfer switch, minimum for low injection} 505 1032 0 0 0.15 0.15 {name=why_MNF4}
 C {lab_pin.sym} 500 970 0 1 {name=l125 lab=botb}
 C {lab_pin.sym} 460 1000 0 0 {name=l126 lab=ph2}
 C {lab_pin.sym} 500 1030 0 1 {name=l127 lab=cmc}
@@ -453,6 +483,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+T {CMFB transfer switch, minimum for low injection} 745 1032 0 0 0.15 0.15 {name=why_MPF4}
 C {lab_pin.sym} 740 970 0 1 {name=l129 lab=cmc}
 C {lab_pin.sym} 700 1000 0 0 {name=l130 lab=ph2b}
 C {lab_pin.sym} 740 1030 0 1 {name=l131 lab=botb}

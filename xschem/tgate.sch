@@ -19,6 +19,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+T {L 0.3 um for a lower threshold near VCM} 25 32 0 0 0.15 0.15 {name=why_MN1}
 C {lab_pin.sym} 20 -30 0 1 {name=lMN1_20-30 lab=a}
 C {lab_pin.sym} -20 0 0 0 {name=lMN1_-200 lab=en}
 C {lab_pin.sym} 20 30 0 1 {name=lMN1_2030 lab=b}
@@ -32,6 +33,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.2p ad=1.2p ps=8.6u pd=8.6u}
+T {twice the NMOS width to balance on-resistance} 245 32 0 0 0.15 0.15 {name=why_MP1}
 C {lab_pin.sym} 240 30 0 1 {name=lMP1_2030 lab=a}
 C {lab_pin.sym} 200 0 0 0 {name=lMP1_-200 lab=enb}
 C {lab_pin.sym} 240 -30 0 1 {name=lMP1_20-30 lab=b}
