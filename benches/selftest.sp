@@ -21,11 +21,16 @@ xdut VDD VSS VINP VINN VREFP VREFN VCM IBIAS CLK RST TE TP DOUT eucans_core
 .save v(clk) v(rst) v(dout) v(xdut.xint1.sump) v(xdut.xint1.sumn)
 .tran 2n {264*tclk+30n} 0 5n
 
-* OTA1 input common mode while held in reset
-.meas tran ota1_in_cm_reset avg par('(v(xdut.xint1.sump)+v(xdut.xint1.sumn))/2') from=1u to=3u
-
 .control
 run
+
+* OTA1 input common mode while held in reset. These measures sit in the control section: a .meas line in
+* batch mode makes ngspice run the whole transient a second time.
+meas tran sump_reset avg v(xdut.xint1.sump) from=1u to=3u
+meas tran sumn_reset avg v(xdut.xint1.sumn) from=1u to=3u
+let ota1_in_cm_reset = (sump_reset + sumn_reset) / 2
+echo "ota1_in_cm_reset = $&ota1_in_cm_reset"
+
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(clk) v(rst) v(dout)
