@@ -23,11 +23,36 @@ quantisation noise of its own loop simulation. The tool writes the unit counts t
 ## Results
 
 Every figure below is from the transistor schematic (xschem leaf cells with junction areas and estimated
-wire loads, SPICE above them) in ngspice, run with `signoff sim signoff/eucans.toml BENCH --corner CORNER`,
-unless it says otherwise. Nothing is drawn or extracted yet, and the real-number model is not built, so
-the model rows have no figure. Limits are the specification's. Open rows are in signoff/pending.
+wire loads, SPICE above them) in ngspice, taken from the whole sign-off run of `make test` (CI_RUN) unless
+it says otherwise. Nothing is drawn or extracted yet, and the real-number model is not built, so the model
+rows have no figure. Limits are the specification's. Open rows, with their reasons, are in signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Bench and corners |
+|---|---|---|---|
+| function | at most 3 counts | 1 (174 ones of 175) at tt, ss_hot, ss_cold, ff_cold | swing |
+| swing1 | at most 0.6 Vref | 0.466 tt, 0.465 ss_hot, 0.465 ss_cold, 0.506 ff_cold | swing (settled, just before ph1 and ph2 fall) |
+| swing2 | at most 0.6 Vref | 0.215 tt, 0.207 ss_hot, 0.207 ss_cold, 0.268 ff_cold | swing |
+| selftest_pos | 77 to 83 | 80 tt, 79 ss_cold; ss_hot and ff_cold not measured (run stopped) | selftest |
+| selftest_neg | 45 to 51 | 48 tt, 48 ss_cold; ss_hot and ff_cold not measured (run stopped) | selftest |
+| selftest_pos_mismatch | 77 to 83 | MISMATCH_POS | selftest, tt, 4 fixed-seed samples |
+| selftest_neg_mismatch | 45 to 51 | MISMATCH_NEG | selftest, tt, 4 fixed-seed samples |
+| transfer | at most 3 counts | TRANSFER | transfer, tt |
+| ota1_gain | at least 60 dB | 78.5 tt, 75.2 ss_hot, 77.7 ss_cold, 79.9 ff_cold | ota1 (schematic; the row asks for extracted) |
+| supply | at most 250 uA | 91.2 uA | supply, tt |
+| stability_ota1 | at least 60 deg | 81.2 tt, 83.0 ss_hot, 83.7 ss_cold, 80.1 ff_cold | stability (lower of both phases) |
+| stability_ota2 | at least 60 deg | 77.6 tt, 78.2 ss_hot, 78.4 ss_cold, 76.9 ff_cold | stability |
+| stability_cmfb1 | at least 45 deg | 85.5 tt, 88.2 ss_hot, 90.5 ss_cold, 84.5 ff_cold | stability |
+| stability_cmfb2 | at least 45 deg | 85.2 tt, 85.2 ss_hot, 84.7 ss_cold, 85.6 ff_cold | stability |
+| startup | at most 30 mV | 4.7 tt, 1.3 ss_hot, 0.66 ss_cold; ff_cold not measured (run stopped) | startup |
+| noise | at most 20 uVrms | 19.3 (OTA 17.5 of which 14.6 in band and 9.5 folded, kT/C 8.2) | noise, ss_hot (estimate from .noise plus kT/C, schematic; the row asks for extracted) |
+| snr, dr, agreement | see the specification | not built | model |
+| logic and flow rows | see the specification | not built | seqbench, flow |
+
+Runs that stopped did so with ngspice time-step errors, which doc/failures.md follows. Where a run of a
+row stopped, the row is open in signoff/pending even if its other corners are met.
+
+The self-test counts and the function count agree with the ideal loop from reset (80 and 48, 174), and
+the demonstration below gives 45 ones in 60 cycles at +0.5 FS, as the ideal loop does (make demo, tt).
 
 The loop the scaling tool chose (`python3 -m eucans.scaling`, ideal loop and computed noise):
 

@@ -67,3 +67,19 @@ length squared and barely with width, so the phases keep their timing (clock gen
 5.14 ns before and 5.28 ns after at tt, 6.09 and 6.26 ns at ss_cold, 3.84 and 3.96 ns at ff_cold; ph1 to
 ph1d 1.76 and 1.54 ns at tt). The whole-circuit benches keep Gear integration, abstol 10 pA, vntol 50 uV, a
 1 Tohm shunt and a 5 ns maximum step. The pad capacitance stays, because the pin has it.
+
+## Self-test transient ran twice
+
+In the first whole sign-off run, each self-test run wrote its waveforms after 26 minutes and then started
+the same transient again. A .meas line in a deck that also has a control section with its own run makes
+ngspice in batch mode run the analysis a second time (shown on a three-line RC deck: two transient runs
+with the .meas line, one without). Its par() expression also failed, because the vector it builds is not
+among the saved ones. The reset common-mode measures of the self-test now sit in the control section on
+saved vectors, so the transient runs once.
+
+## Self-test mismatch sample 1 stopped early
+
+In the same run, with the wider clock-generator delay inverters, the swing bench ran through at all four
+corners and the self-test at all four corners (80 and 48 ones at tt, ss_hot and ss_cold, 80 and 49 at
+ff_cold). Mismatch sample 1 at tt wrote waveforms only up to 81.6 us of 258 us, so the run had stopped
+(its log was not kept). The self-test mismatch rows are pending until that run is understood.
