@@ -6,8 +6,9 @@ with an oversampling ratio of 128 (a 4 kHz band), and takes a 0.5 V differential
 a full-scale input is 0.5 V peak differential. A production tester runs its built-in self-test, which
 resets both integrators and counts ones with a quarter of the sampling array on +Vref and then on -Vref.
 
-The interstage coefficients and capacitors come from a multicriteria scaling tool (after the reference
-thesis, section 3.6). It minimises mean integrator swing plus a weight times total capacitance, under an
+The interstage coefficients and capacitors come from a multicriteria scaling tool, after E. Collard-Fréchette,
+"Optimisation of the dynamic range of sigma-delta analog-to-digital converters" (M.Eng. thesis, in French,
+École de technologie supérieure, 2012), section 3.6. It minimises mean integrator swing plus a weight times total capacitance, under an
 SNR floor that counts each integrator's kT/C noise through its own noise transfer function and the
 quantisation noise of its own loop simulation. The tool writes the unit counts that both integrators use.
 
@@ -23,7 +24,7 @@ quantisation noise of its own loop simulation. The tool writes the unit counts t
 ## Results
 
 Every figure below is from the transistor schematic (xschem leaf cells with junction areas and estimated
-wire loads, SPICE above them) in ngspice, taken from the whole sign-off run of `make test` (CI_RUN) unless
+wire loads, SPICE above them) in ngspice, taken from the whole sign-off run of `make test` unless
 it says otherwise. Nothing is drawn or extracted yet, and the real-number model is not built, so the model
 rows have no figure. Limits are the specification's. Open rows, with their reasons, are in signoff/pending.
 
@@ -34,9 +35,9 @@ rows have no figure. Limits are the specification's. Open rows, with their reaso
 | swing2 | at most 0.6 Vref | 0.215 tt, 0.207 ss_hot, 0.207 ss_cold, 0.268 ff_cold | swing |
 | selftest_pos | 77 to 83 | 80 tt, 79 ss_cold; ss_hot and ff_cold not measured (run stopped) | selftest |
 | selftest_neg | 45 to 51 | 48 tt, 48 ss_cold; ss_hot and ff_cold not measured (run stopped) | selftest |
-| selftest_pos_mismatch | 77 to 83 | MISMATCH_POS | selftest, tt, 4 fixed-seed samples |
-| selftest_neg_mismatch | 45 to 51 | MISMATCH_NEG | selftest, tt, 4 fixed-seed samples |
-| transfer | at most 3 counts | TRANSFER | transfer, tt |
+| selftest_pos_mismatch | 77 to 83 | 80, 80, 80, 79 | selftest, tt, 4 fixed-seed samples |
+| selftest_neg_mismatch | 45 to 51 | 48 in every sample | selftest, tt, 4 fixed-seed samples |
+| transfer | at most 3 counts | 0 (24, 48 and 72 ones at -0.5, 0 and +0.5 FS) | transfer, tt |
 | ota1_gain | at least 60 dB | 78.5 tt, 75.2 ss_hot, 77.7 ss_cold, 79.9 ff_cold | ota1 (schematic; the row asks for extracted) |
 | supply | at most 250 uA | 91.2 uA | supply, tt |
 | stability_ota1 | at least 60 deg | 81.2 tt, 83.0 ss_hot, 83.7 ss_cold, 80.1 ff_cold | stability (lower of both phases) |
@@ -68,7 +69,13 @@ The loop the scaling tool chose (`python3 -m eucans.scaling`, ideal loop and com
 
 ## Simulation cost
 
-SIMRATE
+The whole core costs 4.9 s of CPU per simulated clock cycle at ss_hot on one ngspice thread (swing bench,
+204 cycles in 997 s, schematic, measured in the sign-off run with the other seven cores busy) and 5.0 s at
+tt. That is above the 3 s budgeted in the EUCANS architecture (Budgets). The first cut, with the
+trapezoidal rule and a 10 ns step limit, was no faster (about 5.8 s a cycle at tt), so the Gear
+integration and the 5 ns step limit that keep the runs going (doc/failures.md) cost little. The long
+benches set `minutes = 90`. In the sign-off run the self-test takes about 26 minutes, the transfer about 25
+and the swing about 17.
 
 ## Using it
 
@@ -80,7 +87,7 @@ make demo    # the whole modulator at tt on 60 cycles at +0.5 FS: ones count, in
 make test    # netlists, unit tests, the whole sign-off run, then signoff/pending
 ```
 
-`make test` is what CI runs (.ci/run installs the Python packages first). It takes about CI_MINUTES minutes
+`make test` is what CI runs (.ci/run installs the Python packages first). It takes about 41 minutes
 on 8 cores.
 
 `signoff` is a required tool. `make test` runs `signoff run -j $(nproc) signoff/eucans.toml` whole, and
@@ -93,7 +100,7 @@ in signoff/pending, which `make test` prints after the run.
 |---|---|
 | xschem | leaf cells: ota1, ota2, comparator, clkgen, bias, swdec, tgate |
 | spice | int1, int2 and eucans_core above the leaves; capacitors.json, written by the scaling tool |
-| benches | sign-off decks and the bench fixture; benches/design holds the decks used while sizing the cells |
+| benches | sign-off decks and the bench fixture; benches/design holds the decks used while sizing the cells (see signoff/pending) |
 | eucans | scaling tool, spectrum and count measurements, stability, noise, swing and demo benches |
 | tests | unit tests; tests/faults holds the planted faults |
 | signoff | sign-off configuration, the locked limits and the pending list |

@@ -77,9 +77,16 @@ with the .meas line, one without). Its par() expression also failed, because the
 among the saved ones. The reset common-mode measures of the self-test now sit in the control section on
 saved vectors, so the transient runs once.
 
-## Self-test mismatch sample 1 stopped early
+## Runs that still stop with time-step errors
 
-In the same run, with the wider clock-generator delay inverters, the swing bench ran through at all four
-corners and the self-test at all four corners (80 and 48 ones at tt, ss_hot and ss_cold, 80 and 49 at
-ff_cold). Mismatch sample 1 at tt wrote waveforms only up to 81.6 us of 258 us, so the run had stopped
-(its log was not kept). The self-test mismatch rows are pending until that run is understood.
+With the wider delay inverters, the first whole sign-off run had every swing run and the self-test at all
+four corners run through (80 and 48 ones at tt, ss_hot and ss_cold, 80 and 49 at ff_cold), but mismatch
+sample 1 at tt wrote waveforms only up to 81.6 us of 258 us. In the next run, with the self-test measures
+moved into the control section (which also changes the time grid), sample 1 and every other mismatch
+sample ran through (80, 80, 80, 79 and 48 ones), the transfer run gave 24, 48 and 72 ones, and the swing
+runs gave the same figures as before, as they should for an unchanged deck. Instead, the self-test at
+ss_hot stopped at 253.4 us and at ff_cold at 79.6 us, and the start-up run at ff_cold at 24.9 us of 26.4 us,
+each with "timestep too small". A deck that is not changed stops at the same instant every time, so these
+three runs are open in the pending list with their figures at the other corners. The trigger inside the
+MOS model is not found yet. The next step is to take the stopped ff_cold start-up deck (25 us, about two
+minutes) and narrow it down block by block as was done for the clock generator.
