@@ -2,10 +2,6 @@
 
 .param tclk=976.5625n
 
-* Gear integration, a 1 Tohm shunt on every node, and current and voltage tolerances of 10 pA and 50 uV.
-* With the defaults, and with a 10 ns maximum step, runs stopped with time-step errors at random cycles, so
-* every whole-circuit transient also keeps its step under 5 ns.
-.option method=gear abstol=1e-11 vntol=5e-5 rshunt=1e12
 
 * Supply and the bench's own rail for the bias current
 vdd VDD 0 {vdd}

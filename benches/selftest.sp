@@ -10,15 +10,17 @@ rinn in_s VINN 1k
 
 * Test controls through kit standard cells; each change lands 20 ns after a falling CLK edge
 vrstsrc rst_s 0 pwl(0 {vdd} {4*tclk+20n} {vdd} {4*tclk+21n} 0 {132*tclk+20n} 0 {132*tclk+21n} {vdd} {136*tclk+20n} {vdd} {136*tclk+21n} 0)
-vtesrc te_s 0 {vdd}
 vtpsrc tp_s 0 pwl(0 {vdd} {132*tclk+20n} {vdd} {132*tclk+21n} 0)
 xbrst RST rst_s VDRV VSS sg13g2_buf_1
-xbte TE te_s VDRV VSS sg13g2_buf_1
 xbtp TP tp_s VDRV VSS sg13g2_buf_1
+
+* TE stays high, so a resistor holds it in place of a driver cell
+rte VDRV TE 1k
 
 xdut VDD VSS VINP VINN VREFP VREFN VCM IBIAS CLK RST TE TP DOUT eucans_core
 
 .save v(clk) v(rst) v(dout) v(xdut.xint1.sump) v(xdut.xint1.sumn)
++ v(xdut.rsti) v(xdut.vcmi) v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 .tran 2n {264*tclk+30n} 0 5n
 
 .control
@@ -33,7 +35,7 @@ echo "ota1_in_cm_reset = $&ota1_in_cm_reset"
 
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(clk) v(rst) v(dout)
+wrdata wave.txt v(clk) v(rst) v(dout) v(xdut.rsti) v(xdut.vcmi) v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 .endc
 
 .end

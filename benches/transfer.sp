@@ -12,10 +12,11 @@ rinn inn_s VINN 1k
 * Reset for 4 cycles before each level, through kit standard cells
 vrstsrc rst_s 0 pwl(0 {vdd} {4*tclk+20n} {vdd} {4*tclk+21n} 0 {100*tclk+20n} 0 {100*tclk+21n} {vdd}
 + {104*tclk+20n} {vdd} {104*tclk+21n} 0 {200*tclk+20n} 0 {200*tclk+21n} {vdd} {204*tclk+20n} {vdd} {204*tclk+21n} 0)
-vtesrc te_s 0 0
 xbrst RST rst_s VDRV VSS sg13g2_buf_1
-xbte TE te_s VDRV VSS sg13g2_buf_1
-xbtp TP te_s VDRV VSS sg13g2_buf_1
+
+* TE and TP stay low, so a resistor holds each in place of a driver cell
+rte TE VSS 1k
+rtp TP VSS 1k
 
 xdut VDD VSS VINP VINN VREFP VREFN VCM IBIAS CLK RST TE TP DOUT eucans_core
 

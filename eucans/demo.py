@@ -5,6 +5,7 @@ import glob
 import json
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -60,7 +61,9 @@ def main(argv=None):
     folder = Path(args.out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text(TYPICAL)
+    # the sign-off configuration's solver setting, so that the demo runs as the benches do
+    options = tomllib.loads((spicerun.ROOT / "signoff" / "eucans.toml").read_text())["spice"]["options"]
+    header.write_text(TYPICAL + f".option {options}\n")
     cells = sorted(glob.glob(str(spicerun.ROOT / "build" / "xschem" / "*.spice")))
     if not cells:
         print("demo failed: no cell netlists in build/xschem (run make netlists)", file=sys.stderr)

@@ -79,6 +79,49 @@ def count_windows(waves, cycles, clock="v(clk)", reset="v(rst)", data="v(dout)")
     return counts
 
 
+def release_states(waves, reset="v(xdut.rsti)", vcmi="v(xdut.vcmi)", vcm="v(vcm)",
+                   outputs=(("v(xdut.x1p)", "v(xdut.x1n)"), ("v(xdut.x2p)", "v(xdut.x2n)")), before=2e-9):
+    """VCMI, VCM and each integrator's output common mode less VCM, a little before each falling edge of reset.
+
+    Returns one (vcmi, vcm, [common-mode error of each integrator]) per release, in volts.
+    """
+    names = [reset, vcmi, vcm] + [name for pair in outputs for name in pair]
+    for name in names:
+        if name not in waves:
+            raise MeasureError(f"the waveform file has no column {name}")
+    time = waves["time"]
+    high = logic_high(waves[reset])
+    if high <= 0:
+        raise MeasureError("reset is never asserted")
+    released = crossings(time, waves[reset], high / 2, falling=True)
+    if not released.size:
+        raise MeasureError("reset is never released")
+    states = []
+    for when in released - before:
+        level = {name: float(sample(time, waves[name], when)[0]) for name in names}
+        errors = [(level[p] + level[n]) / 2 - level[vcm] for p, n in outputs]
+        states.append((level[vcmi], level[vcm], errors))
+    return states
+
+
+def release_figures(states, vcmi_ratio=0.5):
+    """Each release's VCMI and output common-mode errors, and the worst of each over every release.
+
+    VCMI is held against vcmi_ratio times VCM. Common-mode errors are printed in mV.
+    """
+    figures = {}
+    worst_vcmi = worst_cm = 0.0
+    for index, (vcmi, vcm, errors) in enumerate(states, start=1):
+        figures[f"release{index}_vcmi"] = vcmi
+        worst_vcmi = max(worst_vcmi, abs(vcmi - vcmi_ratio * vcm))
+        for stage, error in enumerate(errors, start=1):
+            figures[f"release{index}_cm{stage}_mv"] = 1e3 * error
+            worst_cm = max(worst_cm, abs(error))
+    figures["release_vcmi_error_mv"] = 1e3 * worst_vcmi
+    figures["release_cm_error_mv"] = 1e3 * worst_cm
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m eucans.measure", description="Ones counted over the stretches out of reset")
     parser.add_argument("file")
@@ -86,9 +129,12 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, required=True, help="cycles each stretch must hold")
     parser.add_argument("--expect", nargs="+", type=int, help="expected ones of each stretch")
     parser.add_argument("--error-name", default="count_error")
+    parser.add_argument("--release", action="store_true", help="also print VCMI and the output common modes at each reset release")
     args = parser.parse_args(argv)
     try:
-        counts = count_windows(read_waves(args.file), args.cycles)
+        waves = read_waves(args.file)
+        counts = count_windows(waves, args.cycles)
+        released = release_figures(release_states(waves)) if args.release else {}
         if len(counts) != len(args.names):
             raise MeasureError(f"{len(counts)} stretches out of reset, for {len(args.names)} names")
         if args.expect and len(args.expect) != len(counts):
@@ -100,6 +146,8 @@ def main(argv=None):
         print(f"{name} = {ones}")
     if args.expect:
         print(f"{args.error_name} = {max(abs(a - b) for a, b in zip(counts, args.expect))}")
+    for name, value in released.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

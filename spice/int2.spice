@@ -6,7 +6,7 @@
 
 * Cx2 = 7, Cr2 = 2 and Ci2 = 35 units of 50 fF each side (k2 = 1/5, k3 = 2 k1 k2 = 2/35)
 
-xota sumn sump outp outn vcm vbp vbpc vbnc vbn ph1 ph1b ph2 ph2b vdd vss ota2
+xota sumn sump outp outn vcm vbp vbpc vbnc vbn ph1 ph1b ph2 ph2b rst vdd vss ota2
 
 * p side input, DAC and integrating capacitors
 xcxp1 topp botxp cap_cmim w=5.72u l=5.72u
@@ -122,8 +122,9 @@ xsrcn1 botrn vcm ph1d ph1db vdd vss tgate
 xsrpn1 botrn vrefn sdp sdpb vdd vss tgate
 xsrnn1 botrn vrefp sdn sdnb vdd vss tgate
 
-* Reset: outputs shorted, summing nodes held at VCMI
-xrso outp outn rst rstb vdd vss tgate
+* Reset: outputs on VCM, summing nodes on VCMI
+xrop outp vcm rst rstb vdd vss tgate
+xron outn vcm rst rstb vdd vss tgate
 xrsp sump vcmi rst rstb vdd vss tgate
 xrsn sumn vcmi rst rstb vdd vss tgate
 

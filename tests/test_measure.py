@@ -145,3 +145,78 @@ def test_settled_peak_needs_a_reset_release():
     table["v(rst)"] = np.full_like(table["time"], VDD)
     with pytest.raises(measure.MeasureError, match="never released"):
         measure.settled_peak(table, "p", "n", ["ph1", "ph2"])
+
+
+def release_waves(levels):
+    """Reset high at 0 to 2 us and 5 to 6 us. Each node steps to the level of release k (given as vcmi, vcm, x1p,
+    x1n, x2p, x2n) 1 us before that release, and to other values at every other time, so a sample taken on the
+    wrong edge or at the wrong time reads something else."""
+    time = np.arange(0, 8e-6, 1e-9)
+    reset = np.where((time < 2e-6) | ((time >= 5e-6) & (time < 6e-6)), VDD, 0.0)
+    names = ["v(xdut.vcmi)", "v(vcm)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)"]
+    table = {"time": time, "v(xdut.rsti)": reset}
+    for column, name in enumerate(names):
+        wave = np.full_like(time, 0.9)
+        for release, at in zip(levels, (2e-6, 6e-6)):
+            wave[(time > at - 1e-6) & (time < at)] = release[column]
+        table[name] = wave
+    return table
+
+
+FIRST = (0.300, 0.600, 0.650, 0.570, 0.580, 0.600)   # cm1 +10 mV, cm2 -10 mV
+SECOND = (0.320, 0.600, 0.560, 0.580, 0.610, 0.600)  # VCMI 20 mV high, cm1 -30 mV, cm2 +5 mV
+
+
+def test_release_known_answer():
+    states = measure.release_states(release_waves([FIRST, SECOND]))
+    assert len(states) == 2
+    vcmi, vcm, errors = states[0]
+    assert (vcmi, vcm) == pytest.approx((0.300, 0.600))
+    assert errors == pytest.approx([0.010, -0.010])
+    figures = measure.release_figures(states)
+    assert figures["release2_vcmi"] == pytest.approx(0.320)
+    assert figures["release2_cm1_mv"] == pytest.approx(-30.0)
+    assert figures["release2_cm2_mv"] == pytest.approx(5.0)
+    assert figures["release_vcmi_error_mv"] == pytest.approx(20.0)
+    assert figures["release_cm_error_mv"] == pytest.approx(30.0)
+
+
+def test_release_worst_in_either_order():
+    figures = measure.release_figures(measure.release_states(release_waves([SECOND, FIRST])))
+    assert figures["release1_cm1_mv"] == pytest.approx(-30.0)
+    assert figures["release_vcmi_error_mv"] == pytest.approx(20.0)
+    assert figures["release_cm_error_mv"] == pytest.approx(30.0)
+
+
+def test_release_needs_every_column():
+    table = release_waves([FIRST, SECOND])
+    del table["v(xdut.x2n)"]
+    with pytest.raises(measure.MeasureError, match="no column"):
+        measure.release_states(table)
+
+
+def test_release_needs_a_release():
+    table = release_waves([FIRST, SECOND])
+    table["v(xdut.rsti)"] = np.full_like(table["time"], VDD)
+    with pytest.raises(measure.MeasureError, match="never released"):
+        measure.release_states(table)
+
+
+def test_command_prints_release_figures(tmp_path, capsys):
+    table = shifted_reset(waves([[1, 0, 0, 0]]))
+    time = table["time"]
+    table["v(xdut.rsti)"] = table["v(rst)"]
+    for name, level in (("v(xdut.vcmi)", 0.31), ("v(vcm)", 0.6), ("v(xdut.x1p)", 0.62), ("v(xdut.x1n)", 0.6),
+                        ("v(xdut.x2p)", 0.6), ("v(xdut.x2n)", 0.6)):
+        table[name] = np.full_like(time, level)
+    write(tmp_path / "wave.txt", table)
+    assert measure.main([str(tmp_path / "wave.txt"), "--names", "a", "--cycles", "4", "--release"]) == 0
+    out = capsys.readouterr().out
+    assert "release1_cm1_mv = 10" in out
+    assert "release_vcmi_error_mv = 10" in out
+
+
+def test_command_release_fails_without_its_columns(tmp_path, capsys):
+    write(tmp_path / "wave.txt", shifted_reset(waves([[1, 0, 0, 0]])))
+    assert measure.main([str(tmp_path / "wave.txt"), "--names", "a", "--cycles", "4", "--release"]) == 1
+    assert "no column" in capsys.readouterr().err

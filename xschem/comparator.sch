@@ -23,7 +23,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=1.2p ad=1.2p ps=8.6u pd=8.6u}
 T {clocked tail, strong for 50 ns decisions} 25 32 0 0 0.15 0.15 {name=why_MTAIL}
 C {lab_pin.sym} 20 -30 0 1 {name=lMTAIL_20-30 lab=tail}
-C {lab_pin.sym} -20 0 0 0 {name=lMTAIL_-200 lab=clk}
+C {lab_pin.sym} -20 0 0 0 {name=lMTAIL_-200 lab=clkg}
 C {lab_pin.sym} 20 30 0 1 {name=lMTAIL_2030 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=lMTAIL_200 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 0 0 0 {name=MINP
@@ -121,7 +121,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
 T {precharge, minimum size} 1565 32 0 0 0.15 0.15 {name=why_MPRA}
 C {lab_pin.sym} 1560 30 0 1 {name=lMPRA_2030 lab=a}
-C {lab_pin.sym} 1520 0 0 0 {name=lMPRA_-200 lab=clk}
+C {lab_pin.sym} 1520 0 0 0 {name=lMPRA_-200 lab=clkg}
 C {lab_pin.sym} 1560 -30 0 1 {name=lMPRA_20-30 lab=vdd}
 C {lab_pin.sym} 1560 0 0 1 {name=lMPRA_200 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=MPRB
@@ -135,7 +135,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
 T {precharge, minimum size} 25 192 0 0 0.15 0.15 {name=why_MPRB}
 C {lab_pin.sym} 20 190 0 1 {name=lMPRB_2030 lab=b}
-C {lab_pin.sym} -20 160 0 0 {name=lMPRB_-200 lab=clk}
+C {lab_pin.sym} -20 160 0 0 {name=lMPRB_-200 lab=clkg}
 C {lab_pin.sym} 20 130 0 1 {name=lMPRB_20-30 lab=vdd}
 C {lab_pin.sym} 20 160 0 1 {name=lMPRB_200 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 160 0 0 {name=MPRX
@@ -149,7 +149,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
 T {precharge, minimum size} 245 192 0 0 0.15 0.15 {name=why_MPRX}
 C {lab_pin.sym} 240 190 0 1 {name=lMPRX_2030 lab=x}
-C {lab_pin.sym} 200 160 0 0 {name=lMPRX_-200 lab=clk}
+C {lab_pin.sym} 200 160 0 0 {name=lMPRX_-200 lab=clkg}
 C {lab_pin.sym} 240 130 0 1 {name=lMPRX_20-30 lab=vdd}
 C {lab_pin.sym} 240 160 0 1 {name=lMPRX_200 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 160 0 0 {name=MPRY
@@ -163,7 +163,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
 T {precharge, minimum size} 465 192 0 0 0.15 0.15 {name=why_MPRY}
 C {lab_pin.sym} 460 190 0 1 {name=lMPRY_2030 lab=y}
-C {lab_pin.sym} 420 160 0 0 {name=lMPRY_-200 lab=clk}
+C {lab_pin.sym} 420 160 0 0 {name=lMPRY_-200 lab=clkg}
 C {lab_pin.sym} 460 130 0 1 {name=lMPRY_20-30 lab=vdd}
 C {lab_pin.sym} 460 160 0 1 {name=lMPRY_200 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 160 0 0 {name=MPBA1
@@ -446,3 +446,88 @@ C {lab_pin.sym} 1340 450 0 1 {name=lMNQB2_20-30 lab=qb}
 C {lab_pin.sym} 1300 480 0 0 {name=lMNQB2_-200 lab=rst}
 C {lab_pin.sym} 1340 510 0 1 {name=lMNQB2_2030 lab=vss}
 C {lab_pin.sym} 1340 480 0 1 {name=lMNQB2_200 lab=vss}
+T {clock gated off in reset, so the StrongARM stays precharged while the latch is preset} -40 710 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MPCN
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+T {clock inverter for the gate, minimum size} 25 832 0 0 0.15 0.15 {name=why_MPCN}
+C {lab_pin.sym} 20 770 0 1 {name=l901 lab=vdd}
+C {lab_pin.sym} -20 800 0 0 {name=l902 lab=clk}
+C {lab_pin.sym} 20 830 0 1 {name=l903 lab=clkn}
+C {lab_pin.sym} 20 800 0 1 {name=l904 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 800 0 0 {name=MNCN
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.15p ad=0.15p ps=1.6u pd=1.6u}
+T {clock inverter for the gate, minimum size} 245 832 0 0 0.15 0.15 {name=why_MNCN}
+C {lab_pin.sym} 240 770 0 1 {name=l905 lab=clkn}
+C {lab_pin.sym} 200 800 0 0 {name=l906 lab=clk}
+C {lab_pin.sym} 240 830 0 1 {name=l907 lab=vss}
+C {lab_pin.sym} 240 800 0 1 {name=l908 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 800 0 0 {name=MPG0
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+T {clock gate NOR, PMOS stack twice as wide} 465 832 0 0 0.15 0.15 {name=why_MPG0}
+C {lab_pin.sym} 460 770 0 1 {name=l909 lab=vdd}
+C {lab_pin.sym} 420 800 0 0 {name=l910 lab=clkn}
+C {lab_pin.sym} 460 830 0 1 {name=l911 lab=clkg_m}
+C {lab_pin.sym} 460 800 0 1 {name=l912 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 800 0 0 {name=MPG1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+T {clock gate NOR, PMOS stack twice as wide} 685 832 0 0 0.15 0.15 {name=why_MPG1}
+C {lab_pin.sym} 680 770 0 1 {name=l913 lab=clkg_m}
+C {lab_pin.sym} 640 800 0 0 {name=l914 lab=rst}
+C {lab_pin.sym} 680 830 0 1 {name=l915 lab=clkg}
+C {lab_pin.sym} 680 800 0 1 {name=l916 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 800 0 0 {name=MNG0
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+T {clock gate NOR, minimum size} 905 832 0 0 0.15 0.15 {name=why_MNG0}
+C {lab_pin.sym} 900 770 0 1 {name=l917 lab=clkg}
+C {lab_pin.sym} 860 800 0 0 {name=l918 lab=clkn}
+C {lab_pin.sym} 900 830 0 1 {name=l919 lab=vss}
+C {lab_pin.sym} 900 800 0 1 {name=l920 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 800 0 0 {name=MNG1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+T {clock gate NOR, minimum size} 1125 832 0 0 0.15 0.15 {name=why_MNG1}
+C {lab_pin.sym} 1120 770 0 1 {name=l921 lab=clkg}
+C {lab_pin.sym} 1080 800 0 0 {name=l922 lab=rst}
+C {lab_pin.sym} 1120 830 0 1 {name=l923 lab=vss}
+C {lab_pin.sym} 1120 800 0 1 {name=l924 lab=vss}

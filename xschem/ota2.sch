@@ -17,6 +17,7 @@ C {ipin.sym} -600 -40 0 0 {name=p_ph1 lab=ph1}
 C {ipin.sym} -600 0 0 0 {name=p_ph1b lab=ph1b}
 C {ipin.sym} -600 40 0 0 {name=p_ph2 lab=ph2}
 C {ipin.sym} -600 80 0 0 {name=p_ph2b lab=ph2b}
+C {ipin.sym} -600 100 0 0 {name=p_rst lab=rst}
 C {iopin.sym} -600 120 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -600 160 0 0 {name=p_vss lab=vss}
 T {folded cascode with switched-capacitor common-mode feedback} -40 -90 0 0 0.4 0.4 {}
@@ -488,3 +489,18 @@ C {lab_pin.sym} 740 970 0 1 {name=l129 lab=cmc}
 C {lab_pin.sym} 700 1000 0 0 {name=l130 lab=ph2b}
 C {lab_pin.sym} 740 1030 0 1 {name=l131 lab=botb}
 C {lab_pin.sym} 740 1000 0 1 {name=l132 lab=vdd}
+T {reset tie of the CMFB node} -40 1110 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MNT
+l=0.3u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.15p ad=0.15p ps=1.6u pd=1.6u}
+T {ties cmc to vbn in reset, NMOS alone since vbn sits low, minimum size for little injection} 25 1232 0 0 0.15 0.15 {name=why_MNT}
+C {lab_pin.sym} 20 1170 0 1 {name=l133 lab=cmc}
+C {lab_pin.sym} -20 1200 0 0 {name=l134 lab=rst}
+C {lab_pin.sym} 20 1230 0 1 {name=l135 lab=vbn}
+C {lab_pin.sym} 20 1200 0 1 {name=l136 lab=vss}
