@@ -1,4 +1,4 @@
-* OTA1 DC gain in integrator 1, held in phase 2 with the DAC at +Vref
+* OTA1 DC gain and output range in integrator 1, held in phase 2 with the DAC at +Vref
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
@@ -21,26 +21,55 @@ xint1 VIN VIN VREFP VREFN VCM vcmi outp outn lo hi hi lo
 .include ../spice/int1.spice
 
 * DC-only paths to the summing nodes and the CMFB control node, which only capacitors reach in a static phase.
-* The summing nodes follow VCMI plus half the output difference, offset by the swept dm, so the output
-* difference sweeps while the OTA sees its own input error. The CMFB node sits as far from vbn1 as the output
-* common mode sits from VCM, as the switched capacitors leave it.
+* The summing nodes follow VCMI plus half the output difference, offset by dm times the sign, so the output
+* difference follows -dm times the sign while the OTA sees its own input error. The CMFB node sits as far
+* from vbn1 as the output common mode sits from VCM, as the switched capacitors leave it.
 vdm dm 0 0
-esp fsp 0 vol='v(vcmi)+0.5*(v(outp)-v(outn))+0.5*v(dm)'
-esn fsn 0 vol='v(vcmi)-0.5*(v(outp)-v(outn))-0.5*v(dm)'
+vsign sign 0 1
+esp fsp 0 vol='v(vcmi)+0.5*(v(outp)-v(outn))+0.5*v(dm)*v(sign)'
+esn fsn 0 vol='v(vcmi)-0.5*(v(outp)-v(outn))-0.5*v(dm)*v(sign)'
 lsp fsp xint1.sump 1e12
 lsn fsn xint1.sumn 1e12
 ecm fcm 0 vol='v(vbn1)+0.5*(v(outp)+v(outn))-v(VCM)'
 lcm fcm xint1.xota.cmc 1e12
 
+* The OTA's input error is a few microvolts, so this deck keeps tighter tolerances than the shared setting.
 .options reltol=1e-6 vntol=1e-9
-.dc vdm -0.12 0.12 0.02
 
-* Gain over +-0.1 V of output difference, the settled range of integrator 1
-.meas dc out_low find par('v(outp)-v(outn)') at=-0.1
-.meas dc out_high find par('v(outp)-v(outn)') at=0.1
-.meas dc in_low find par('v(xint1.sumn)-v(xint1.sump)') at=-0.1
-.meas dc in_high find par('v(xint1.sumn)-v(xint1.sump)') at=0.1
-.meas dc gain_db param='20*log10(abs((out_high-out_low)/(in_high-in_low)))'
-.meas dc out_cm find par('0.5*(v(outp)+v(outn))') at=0
+* Gain is the lowest incremental gain d(out)/d(in) over +-0.3 V of output difference (0.6 Vref). The output
+* range is the half-width of the widest output span around zero over which that incremental gain stays at
+* 60 dB or more, the specification's limit for OTA1's DC gain. Each side is swept outward from zero, because
+* a sweep that starts at a large output finds a false operating point with the summing nodes above the rail.
+.control
+foreach side 1 -1
+  alter vsign dc = $side
+  dc vdm 0 1 0.0025
+  let out = -$side*(v(outp)-v(outn))
+  let in = v(xint1.sumn)-v(xint1.sump)
+  let gain = db(abs(deriv(out)/deriv(in)))
+  meas dc sweep_at_edge when out=0.3
+  meas dc side_gain_db min gain to=$&sweep_at_edge
+  meas dc gain_at_edge find gain at=$&sweep_at_edge
+  if gain_at_edge < side_gain_db
+    let side_gain_db = gain_at_edge
+  end
+  meas dc sweep_at_limit when gain=60 fall=1
+  meas dc side_range_v find out at=$&sweep_at_limit
+end
+
+* lower of the two sides
+let gain_zero_db = dc1.gain[1]
+let gain_db = dc1.side_gain_db
+if dc2.side_gain_db < gain_db
+  let gain_db = dc2.side_gain_db
+end
+let out_range_v = dc1.side_range_v
+if dc2.side_range_v < out_range_v
+  let out_range_v = dc2.side_range_v
+end
+let out_range_vref = out_range_v/0.5
+let out_cm = 0.5*(dc1.v(outp)[0]+dc1.v(outn)[0])
+print gain_zero_db gain_db out_range_v out_range_vref out_cm
+.endc
 
 .end

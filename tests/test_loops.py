@@ -1,9 +1,10 @@
 import math
+import subprocess
 
 import numpy as np
 import pytest
 
-from eucans import loops
+from eucans import loops, spicerun
 
 FREQUENCY = np.geomspace(1, 1e9, 1201)
 
@@ -84,3 +85,85 @@ def test_open_cmfb_without_the_node_fails():
         loops.open_cmfb(NETLIST.replace("cmc", "ctl"), "amp")
     with pytest.raises(loops.NetlistError, match="no .subckt"):
         loops.open_cmfb(NETLIST, "other")
+
+
+CELLS = """.subckt top a b vdd vss
+xamp sum b out vdd vss amp
+xsw a sum vdd vss switch
+C1 sum out 1p
+.ends top
+.subckt amp inp inn out vdd vss
+XM1 d1 inp tail vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
+XM2 out inn tail vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
+.ends amp
+.subckt switch x y vdd vss
+XMS x vdd y vss sg13_lv_nmos w=1u l=1u ng=1 m=1
+.ends switch
+"""
+
+
+def test_open_gate_follows_the_hierarchy_to_the_gate():
+    text = loops.open_gate(CELLS, "top", "sum")
+    assert ".subckt top_open a b vdd vss sum sum_gate\n" in text
+    assert "xamp sum b out vdd vss sum_gate amp_inp_open" in text
+    assert ".subckt amp_inp_open inp inn out vdd vss inp_gate\n" in text
+    assert "XM1 d1 inp_gate tail vdd" in text and "XM2 out inn tail vdd" in text
+    # a subcircuit that only passes the net through a channel is left alone
+    assert "xsw a sum vdd vss switch" in text and "switch_" not in text
+
+
+def test_open_gate_in_a_flat_netlist():
+    flat = ".subckt top a b vdd vss\nXM1 d1 sum tail vdd sg13_lv_pmos w=1u l=1u\n+ ng=1 m=1\nXM2 sum b tail vdd sg13_lv_pmos w=1u l=1u\n.ends\n"
+    text = loops.open_gate(flat, "top", "sum")
+    assert "XM1 d1 sum_gate tail vdd sg13_lv_pmos w=1u l=1u ng=1 m=1" in text
+    assert "XM2 sum b tail vdd" in text
+
+
+def test_open_gate_without_a_gate_fails():
+    with pytest.raises(loops.NetlistError, match="no transistor gate in top"):
+        loops.open_gate(CELLS, "top", "out")
+    with pytest.raises(loops.NetlistError, match="no .subckt"):
+        loops.open_gate(CELLS, "other", "sum")
+    with pytest.raises(loops.NetlistError, match="more than one port"):
+        loops.open_gate(CELLS.replace("xamp sum b out", "xamp sum sum out"), "top", "sum")
+
+
+# the ota1 bench's measurement, on a stand-in whose gain falls as o/A0 + k o^3 on each side
+
+OTA1_DECK = (spicerun.ROOT / "benches" / "ota1.sp").read_text()
+
+
+def ota1_figures(tmp_path, k_high, k_low):
+    control = OTA1_DECK[OTA1_DECK.index(".control"):OTA1_DECK.index(".endc") + len(".endc")]
+    deck = f"""* stand-in for integrator 1
+vdm dm 0 0
+vsign sign 0 1
+bop outp 0 v=0.6-0.5*v(dm)*v(sign)
+bon outn 0 v=0.6+0.5*v(dm)*v(sign)
+xint1 outp outn int1
+.subckt int1 op on
+bin in 0 v=(v(on)-v(op))*(1e-4+v(on,op)*v(on,op)*({k_high}*u(v(on,op))+{k_low}*u(-v(on,op))))
+bsp sump 0 v=0.3-0.5*v(in)
+bsn sumn 0 v=0.3+0.5*v(in)
+.ends
+{control}
+.end
+"""
+    (tmp_path / "ota1.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "ota1.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    return {words[0]: float(words[2]) for words in (line.split() for line in done.stdout.splitlines())
+            if len(words) == 3 and words[1] == "="}
+
+
+@pytest.mark.parametrize("k_high, k_low", [(3e-3, 1e-3), (1e-3, 3e-3)])
+def test_ota1_deck_takes_the_weaker_side_in_either_order(tmp_path, k_high, k_low):
+    figures = ota1_figures(tmp_path, k_high, k_low)
+    # 1/A = 1e-4 + 3 k o^2: the weaker side gives 1/(1e-4 + 8.1e-4) at 0.3 V and reaches 60 dB at sqrt(0.1) V
+    assert figures["gain_db"] == pytest.approx(-20 * math.log10(1e-4 + 8.1e-4), abs=0.05)
+    assert figures["out_range_v"] == pytest.approx(math.sqrt(0.1), rel=0.01)
+    assert figures["gain_zero_db"] == pytest.approx(80, abs=0.1)
+
+
+def test_ota1_deck_without_a_60_db_edge_prints_no_range(tmp_path):
+    figures = ota1_figures(tmp_path, 0, 0)
+    assert "out_range_v" not in figures and "gain_db" not in figures

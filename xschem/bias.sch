@@ -58,41 +58,42 @@ C {lab_pin.sym} 500 30 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 500 0 0 1 {name=l10 lab=vss}
 T {OTA1 PMOS bias} -40 110 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPS1A
-l=2.5u
-w=26u
-ng=2
+l=3u
+w=30u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.85p ad=5.85p ps=39.9u pd=39.9u}
-T {PMOS mirror, long L for matching} 25 232 0 0 0.15 0.15 {name=why_MPS1A}
+as=5.625p ad=5.625p ps=39u pd=39u}
+T {PMOS mirror, a 5 uA slice of the OTA1 sources} 25 232 0 0 0.15 0.15 {name=why_MPS1A}
 C {lab_pin.sym} 20 170 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l12 lab=vbp1}
 C {lab_pin.sym} 20 230 0 1 {name=l13 lab=psrc1a}
 C {lab_pin.sym} 20 200 0 1 {name=l14 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 200 0 0 {name=MPC1A
 l=1u
-w=30u
-ng=2
+w=42u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.75p ad=6.75p ps=45.9u pd=45.9u}
-T {PMOS cascode, wide for a low Vdsat} 265 232 0 0 0.15 0.15 {name=why_MPC1A}
+as=7.35p ad=7.35p ps=51.1u pd=51.1u}
+T {PMOS cascode, a slice of the OTA1 cascodes} 265 232 0 0 0.15 0.15 {name=why_MPC1A}
 C {lab_pin.sym} 260 170 0 1 {name=l15 lab=psrc1a}
 C {lab_pin.sym} 220 200 0 0 {name=l16 lab=vbpc1}
 C {lab_pin.sym} 260 230 0 1 {name=l17 lab=vbp1}
 C {lab_pin.sym} 260 200 0 1 {name=l18 lab=vdd}
 C {sg13g2_pr/rppd.sym} 480 200 0 0 {name=RP1
 w=0.5u
-l=78u
+l=55u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
+T {keeps the OTA1 sources 40 mV above Vdsat, leaving the cascodes room up to 0.75 V} 505 232 0 0 0.15 0.15 {name=why_RP1}
 C {lab_pin.sym} 480 170 0 1 {name=l19 lab=vbp1}
 C {lab_pin.sym} 480 230 0 1 {name=l20 lab=vbpc1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 200 0 0 {name=MNC1A
@@ -125,29 +126,29 @@ C {lab_pin.sym} 980 230 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 980 200 0 1 {name=l28 lab=vss}
 T {OTA1 NMOS bias} -40 310 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPS1B
-l=2.5u
-w=26u
-ng=2
+l=3u
+w=30u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.85p ad=5.85p ps=39.9u pd=39.9u}
-T {PMOS mirror, long L for matching} 25 432 0 0 0.15 0.15 {name=why_MPS1B}
+as=5.625p ad=5.625p ps=39u pd=39u}
+T {PMOS mirror, a 5 uA slice of the OTA1 sources} 25 432 0 0 0.15 0.15 {name=why_MPS1B}
 C {lab_pin.sym} 20 370 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} -20 400 0 0 {name=l30 lab=vbp1}
 C {lab_pin.sym} 20 430 0 1 {name=l31 lab=psrc1b}
 C {lab_pin.sym} 20 400 0 1 {name=l32 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 400 0 0 {name=MPC1B
 l=1u
-w=30u
-ng=2
+w=42u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.75p ad=6.75p ps=45.9u pd=45.9u}
-T {PMOS cascode, wide for a low Vdsat} 265 432 0 0 0.15 0.15 {name=why_MPC1B}
+as=7.35p ad=7.35p ps=51.1u pd=51.1u}
+T {PMOS cascode, a slice of the OTA1 cascodes} 265 432 0 0 0.15 0.15 {name=why_MPC1B}
 C {lab_pin.sym} 260 370 0 1 {name=l33 lab=psrc1b}
 C {lab_pin.sym} 220 400 0 0 {name=l34 lab=vbpc1}
 C {lab_pin.sym} 260 430 0 1 {name=l35 lab=vbnc1}
@@ -177,7 +178,7 @@ C {lab_pin.sym} 700 400 0 0 {name=l40 lab=vbnc1}
 C {lab_pin.sym} 740 430 0 1 {name=l41 lab=nsrc1b}
 C {lab_pin.sym} 740 400 0 1 {name=l42 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 400 0 0 {name=MNS1B
-l=5.5u
+l=8u
 w=6u
 ng=1
 m=1
@@ -185,7 +186,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.8p ad=1.8p ps=12.6u pd=12.6u}
-T {vbn diode, its ratio to the OTA sinks sets their current} 985 432 0 0 0.15 0.15 {name=why_MNS1B}
+T {vbn diode, a 5 uA slice of the OTA1 sinks} 985 432 0 0 0.15 0.15 {name=why_MNS1B}
 C {lab_pin.sym} 980 370 0 1 {name=l43 lab=nsrc1b}
 C {lab_pin.sym} 940 400 0 0 {name=l44 lab=vbn1}
 C {lab_pin.sym} 980 430 0 1 {name=l45 lab=vss}

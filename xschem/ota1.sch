@@ -17,166 +17,167 @@ C {ipin.sym} -600 -40 0 0 {name=p_ph1 lab=ph1}
 C {ipin.sym} -600 0 0 0 {name=p_ph1b lab=ph1b}
 C {ipin.sym} -600 40 0 0 {name=p_ph2 lab=ph2}
 C {ipin.sym} -600 80 0 0 {name=p_ph2b lab=ph2b}
+C {ipin.sym} -600 100 0 0 {name=p_rst lab=rst}
 C {iopin.sym} -600 120 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -600 160 0 0 {name=p_vss lab=vss}
-T {input pair 110 um2 and sinks and sources 130 um2 each, sized for flicker noise} -40 -90 0 0 0.4 0.4 {}
+T {input pair 288 um2, sources 216 um2 and sinks 230 um2 each, sized for noise within the 1.08 V headroom} -40 -90 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPT
-l=2.5u
-w=104u
-ng=8
+l=3u
+w=144u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=17.55p ad=17.55p ps=119.7u pd=119.7u}
-T {tail, long L for output resistance} 25 32 0 0 0.15 0.15 {name=why_MPT}
+as=22.95p ad=22.95p ps=158.1u pd=158.1u}
+T {tail, 24 uA, same L and density as the sources} 25 32 0 0 0.15 0.15 {name=why_MPT}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 0 0 0 {name=MPI1
-l=2.5u
-w=44u
-ng=4
+l=2u
+w=144u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.25p ad=8.25p ps=56.5u pd=56.5u}
-T {input, 110 um2 each for flicker noise} 265 32 0 0 0.15 0.15 {name=why_MPI1}
+as=22.95p ad=22.95p ps=158.1u pd=158.1u}
+T {input, 288 um2 in weak inversion for low noise, even fingers to interdigitate} 265 32 0 0 0.15 0.15 {name=why_MPI1}
 C {lab_pin.sym} 260 -30 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 220 0 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 260 30 0 1 {name=l7 lab=folda}
 C {lab_pin.sym} 260 0 0 1 {name=l8 lab=tail}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=MPI2
-l=2.5u
-w=44u
-ng=4
+l=2u
+w=144u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.25p ad=8.25p ps=56.5u pd=56.5u}
-T {input, 110 um2 each for flicker noise} 505 32 0 0 0.15 0.15 {name=why_MPI2}
+as=22.95p ad=22.95p ps=158.1u pd=158.1u}
+T {input, 288 um2 in weak inversion for low noise, even fingers to interdigitate} 505 32 0 0 0.15 0.15 {name=why_MPI2}
 C {lab_pin.sym} 500 -30 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 460 0 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 500 30 0 1 {name=l11 lab=foldb}
 C {lab_pin.sym} 500 0 0 1 {name=l12 lab=tail}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MNS1
-l=5.5u
-w=24u
+l=8u
+w=28.8u
 ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.5p ad=4.5p ps=31.5u pd=31.5u}
-T {sink, 132 um2 for flicker noise} 745 32 0 0 0.15 0.15 {name=why_MNS1}
+as=5.4p ad=5.4p ps=37.5u pd=37.5u}
+T {sink, 230 um2 for flicker, W/L 3.6 for a low gm within 0.26 V} 745 32 0 0 0.15 0.15 {name=why_MNS1}
 C {lab_pin.sym} 740 -30 0 1 {name=l13 lab=folda}
 C {lab_pin.sym} 700 0 0 0 {name=l14 lab=cmc}
 C {lab_pin.sym} 740 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 740 0 0 1 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MNS2
-l=5.5u
-w=24u
+l=8u
+w=28.8u
 ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.5p ad=4.5p ps=31.5u pd=31.5u}
-T {sink, 132 um2 for flicker noise} 985 32 0 0 0.15 0.15 {name=why_MNS2}
+as=5.4p ad=5.4p ps=37.5u pd=37.5u}
+T {sink, 230 um2 for flicker, W/L 3.6 for a low gm within 0.26 V} 985 32 0 0 0.15 0.15 {name=why_MNS2}
 C {lab_pin.sym} 980 -30 0 1 {name=l17 lab=foldb}
 C {lab_pin.sym} 940 0 0 0 {name=l18 lab=cmc}
 C {lab_pin.sym} 980 30 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 980 0 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNC1
 l=1u
-w=10u
+w=20u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.25p ad=2.25p ps=15.9u pd=15.9u}
-T {cascode, short L for the folding pole} 1225 32 0 0 0.15 0.15 {name=why_MNC1}
+as=4.5p ad=4.5p ps=30.9u pd=30.9u}
+T {cascode, weak inversion for a low Vdsat at 0.45 V out} 1225 32 0 0 0.15 0.15 {name=why_MNC1}
 C {lab_pin.sym} 1220 -30 0 1 {name=l21 lab=outn}
 C {lab_pin.sym} 1180 0 0 0 {name=l22 lab=boosta}
 C {lab_pin.sym} 1220 30 0 1 {name=l23 lab=folda}
 C {lab_pin.sym} 1220 0 0 1 {name=l24 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=MNC2
 l=1u
-w=10u
+w=20u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.25p ad=2.25p ps=15.9u pd=15.9u}
-T {cascode, short L for the folding pole} 1465 32 0 0 0.15 0.15 {name=why_MNC2}
+as=4.5p ad=4.5p ps=30.9u pd=30.9u}
+T {cascode, weak inversion for a low Vdsat at 0.45 V out} 1465 32 0 0 0.15 0.15 {name=why_MNC2}
 C {lab_pin.sym} 1460 -30 0 1 {name=l25 lab=outp}
 C {lab_pin.sym} 1420 0 0 0 {name=l26 lab=boostb}
 C {lab_pin.sym} 1460 30 0 1 {name=l27 lab=foldb}
 C {lab_pin.sym} 1460 0 0 1 {name=l28 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=MPC1
 l=1u
-w=60u
-ng=4
+w=100u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=11.25p ad=11.25p ps=76.5u pd=76.5u}
-T {cascode, wide for headroom at 0.6 V out} 1705 32 0 0 0.15 0.15 {name=why_MPC1}
+as=16.5p ad=16.5p ps=113.3u pd=113.3u}
+T {cascode, W/L 100 for a 0.13 V Vdsat at 0.75 V out and 1.08 V} 1705 32 0 0 0.15 0.15 {name=why_MPC1}
 C {lab_pin.sym} 1700 -30 0 1 {name=l29 lab=srca}
 C {lab_pin.sym} 1660 0 0 0 {name=l30 lab=vbpc}
 C {lab_pin.sym} 1700 30 0 1 {name=l31 lab=outn}
 C {lab_pin.sym} 1700 0 0 1 {name=l32 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPC2
 l=1u
-w=60u
-ng=4
+w=100u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=11.25p ad=11.25p ps=76.5u pd=76.5u}
-T {cascode, wide for headroom at 0.6 V out} 25 232 0 0 0.15 0.15 {name=why_MPC2}
+as=16.5p ad=16.5p ps=113.3u pd=113.3u}
+T {cascode, W/L 100 for a 0.13 V Vdsat at 0.75 V out and 1.08 V} 25 232 0 0 0.15 0.15 {name=why_MPC2}
 C {lab_pin.sym} 20 170 0 1 {name=l33 lab=srcb}
 C {lab_pin.sym} -20 200 0 0 {name=l34 lab=vbpc}
 C {lab_pin.sym} 20 230 0 1 {name=l35 lab=outp}
 C {lab_pin.sym} 20 200 0 1 {name=l36 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 200 0 0 {name=MPS1
-l=2.5u
-w=52u
-ng=4
+l=3u
+w=72u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=9.75p ad=9.75p ps=66.5u pd=66.5u}
-T {source, 130 um2 for flicker noise} 265 232 0 0 0.15 0.15 {name=why_MPS1}
+as=12.15p ad=12.15p ps=83.7u pd=83.7u}
+T {source, 12 uA, 216 um2 for flicker, W/L 24 for a 0.16 V Vdsat} 265 232 0 0 0.15 0.15 {name=why_MPS1}
 C {lab_pin.sym} 260 170 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 220 200 0 0 {name=l38 lab=vbp}
 C {lab_pin.sym} 260 230 0 1 {name=l39 lab=srca}
 C {lab_pin.sym} 260 200 0 1 {name=l40 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 200 0 0 {name=MPS2
-l=2.5u
-w=52u
-ng=4
+l=3u
+w=72u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=9.75p ad=9.75p ps=66.5u pd=66.5u}
-T {source, 130 um2 for flicker noise} 505 232 0 0 0.15 0.15 {name=why_MPS2}
+as=12.15p ad=12.15p ps=83.7u pd=83.7u}
+T {source, 12 uA, 216 um2 for flicker, W/L 24 for a 0.16 V Vdsat} 505 232 0 0 0.15 0.15 {name=why_MPS2}
 C {lab_pin.sym} 500 170 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 460 200 0 0 {name=l42 lab=vbp}
 C {lab_pin.sym} 500 230 0 1 {name=l43 lab=srcb}
 C {lab_pin.sym} 500 200 0 1 {name=l44 lab=vdd}
 T {regulated NMOS cascodes, for gain at 0.6 V output common mode} -40 310 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNB1
-l=1u
+l=2u
 w=4u
 ng=1
 m=1
@@ -184,13 +185,13 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.2p ad=1.2p ps=8.6u pd=8.6u}
-T {gain booster, small, drives the cascode gate} 25 432 0 0 0.15 0.15 {name=why_MNB1}
+T {gain booster, W/L 2 puts the fold node near 0.27 V} 25 432 0 0 0.15 0.15 {name=why_MNB1}
 C {lab_pin.sym} 20 370 0 1 {name=l45 lab=boosta}
 C {lab_pin.sym} -20 400 0 0 {name=l46 lab=folda}
 C {lab_pin.sym} 20 430 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l48 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 400 0 0 {name=MNB2
-l=1u
+l=2u
 w=4u
 ng=1
 m=1
@@ -198,35 +199,35 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.2p ad=1.2p ps=8.6u pd=8.6u}
-T {gain booster, small, drives the cascode gate} 265 432 0 0 0.15 0.15 {name=why_MNB2}
+T {gain booster, W/L 2 puts the fold node near 0.27 V} 265 432 0 0 0.15 0.15 {name=why_MNB2}
 C {lab_pin.sym} 260 370 0 1 {name=l49 lab=boostb}
 C {lab_pin.sym} 220 400 0 0 {name=l50 lab=foldb}
 C {lab_pin.sym} 260 430 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 260 400 0 1 {name=l52 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 400 0 0 {name=MPB1
-l=2.5u
-w=7.8u
+l=3u
+w=9u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.34p ad=2.34p ps=16.2u pd=16.2u}
-T {booster load, a copy of the source} 505 432 0 0 0.15 0.15 {name=why_MPB1}
+as=2.7p ad=2.7p ps=18.6u pd=18.6u}
+T {booster load, 1.5 uA, an eighth of a source} 505 432 0 0 0.15 0.15 {name=why_MPB1}
 C {lab_pin.sym} 500 370 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 460 400 0 0 {name=l54 lab=vbp}
 C {lab_pin.sym} 500 430 0 1 {name=l55 lab=boosta}
 C {lab_pin.sym} 500 400 0 1 {name=l56 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 400 0 0 {name=MPB2
-l=2.5u
-w=7.8u
+l=3u
+w=9u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.34p ad=2.34p ps=16.2u pd=16.2u}
-T {booster load, a copy of the source} 745 432 0 0 0.15 0.15 {name=why_MPB2}
+as=2.7p ad=2.7p ps=18.6u pd=18.6u}
+T {booster load, 1.5 uA, an eighth of a source} 745 432 0 0 0.15 0.15 {name=why_MPB2}
 C {lab_pin.sym} 740 370 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 700 400 0 0 {name=l58 lab=vbp}
 C {lab_pin.sym} 740 430 0 1 {name=l59 lab=boostb}
@@ -488,3 +489,18 @@ C {lab_pin.sym} 740 970 0 1 {name=l129 lab=cmc}
 C {lab_pin.sym} 700 1000 0 0 {name=l130 lab=ph2b}
 C {lab_pin.sym} 740 1030 0 1 {name=l131 lab=botb}
 C {lab_pin.sym} 740 1000 0 1 {name=l132 lab=vdd}
+T {reset tie of the CMFB node} -40 1110 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MNT
+l=0.3u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.15p ad=0.15p ps=1.6u pd=1.6u}
+T {ties cmc to vbn in reset, NMOS alone since vbn sits low, minimum size for little injection} 25 1232 0 0 0.15 0.15 {name=why_MNT}
+C {lab_pin.sym} 20 1170 0 1 {name=l133 lab=cmc}
+C {lab_pin.sym} -20 1200 0 0 {name=l134 lab=rst}
+C {lab_pin.sym} 20 1230 0 1 {name=l135 lab=vbn}
+C {lab_pin.sym} 20 1200 0 1 {name=l136 lab=vss}
