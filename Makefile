@@ -10,10 +10,10 @@ JOBS ?= $(shell nproc)
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-CELLS := ota1 ota2 comparator clkgen bias swdec tgate
+CELLS := ota1 ota2 comparator clkgen bias swdec tgate tgate_x3 tgate_x4
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists spiceinit pytest test signoff demo clean
+.PHONY: all netlists spiceinit pytest test signoff demo crossings layout extracted layout-picture clean
 
 all: netlists spiceinit
 
@@ -37,17 +37,58 @@ build/spice/.spiceinit:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Sign-off over every corner; its last line is the verdict
-signoff: netlists
+# Sign-off of each configuration over every corner; the last line of each run is its verdict
+CONFIGS := int1 eucans
+
+signoff: netlists extracted
 	@mkdir -p build
-	@set -o pipefail; status=0; signoff run -j $(JOBS) signoff/eucans.toml 2>&1 | tee build/signoff.log || status=$$?; \
+	@set -o pipefail; status=0; for config in $(CONFIGS); do \
+	  signoff run -j $(JOBS) signoff/$$config.toml 2>&1 | tee build/signoff-$$config.log || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 test: netlists pytest signoff
 
+# Crossings of the supply, temperature, device and passive ranges outside the sign-off corners, run by hand
+crossings: netlists extracted
+	@mkdir -p build
+	set -o pipefail; signoff run -j $(JOBS) crossings/crossings.toml 2>&1 | tee build/crossings.log
+
 # The whole modulator at typical on a short input
 demo: netlists spiceinit
 	$(PYTHON) -m eucans.demo
+
+# Integrator 1 drawn by Magic from the kit's generators. A failed script leaves no GDS behind.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+layout: build/layout/int1.gds build/layout/bias.gds
+
+build/layout/int1.gds: layout/int1.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/int1.tcl </dev/null >int1.log 2>&1
+	@test -s $@ || { tail -20 build/layout/int1.log; echo "magic wrote no GDS for int1"; exit 1; }
+
+build/layout/bias.gds: layout/bias.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bias.tcl </dev/null >bias.log 2>&1
+	@test -s $@ || { tail -20 build/layout/bias.log; echo "magic wrote no GDS for bias"; exit 1; }
+
+# Drawn blocks extracted by signoff, with each transistor's fingers joined again into one device
+DRAWN := int1 bias
+
+extracted: $(DRAWN:%=build/extracted/%_joined.spice)
+
+build/extracted/%_joined.spice: build/layout/%.gds $(NETLISTS) spice/int1.spice layout/extract.toml eucans/fingers.py
+	signoff extract layout/extract.toml $*
+	$(PYTHON) -m eucans.fingers build/extracted/$*.spice $@
+
+# Picture for the documents, from KLayout's Python module
+layout-picture: doc/int1_layout.png
+
+doc/int1_layout.png: build/layout/int1.gds layout/picture.py
+	$(LAYOUT_PYTHON) layout/picture.py $< $@
 
 clean:
 	rm -rf build

@@ -85,3 +85,61 @@ failing case, and the plan was changed before design work started. No limit of t
      - cosmetic
      - The switch decoder latches TE and TP while ph2 is high.
      - selftest rows
+
+Review of the first landing
+---------------------------
+
+The landed whole circuit was read and run again at the corners, with the solver settings varied on copies
+of the stopped decks. These faults were found, and the fixes are in the circuit and the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Whole-circuit transients stop with 'timestep too small' at fixed instants of some corners (self-test
+       at ss_hot after 253.4 us and at ff_cold after 79.6 us, start-up at ff_cold after 24.9 us), so three
+       rows and the planted OTA2 fault stay open. The ff_cold start-up deck goes through with reltol 1e-4.
+     - blocks selftest and startup at two corners
+     - One solver setting for every run in the sign-off configuration (Gear, reltol 1e-4, 10 pA, 50 uV, a
+       1 Tohm shunt). CPU is won back in the netlist: a wide switch is one device with fingers.
+     - every whole-circuit run at every corner and mismatch sample; CPU per cycle in the README
+   * - 12
+     - Every whole-circuit operating point fails gmin stepping, because the CMFB control nodes have no DC
+       path. Each run starts somewhere else (OTA1's output common mode at 0.24 V at tt and 1.07 V in
+       mismatch sample 2).
+     - results hang on an arbitrary start
+     - In reset each CMFB control node is tied to its bias by a small NMOS, and both OTA outputs are tied
+       to VCM, so the operating point is the reset state.
+     - whole-circuit logs (no failed gmin stepping); startup row
+   * - 13
+     - The summing nodes sit on VCMI in reset, a 75 kohm divider with 4 pF, while the output common mode
+       moves through both Ci1 (14 pF each). VCMI wanders between 0.13 and 0.39 V and OTA1's output common
+       mode is still 0.1 V off VCM when a 4-cycle reset ends.
+     - loses margin on selftest, swing and agreement
+     - Reset holds both outputs of each OTA on VCM, so their common mode no longer moves in reset and no
+       common-mode charge flows into VCMI. The self-test and swing benches print VCMI and both output common
+       modes at each reset release.
+     - selftest and swing benches (printed levels at reset release)
+   * - 14
+     - OTA1's PMOS cascode leaves saturation at 1.08 V. At ss_hot its incremental gain is 75.4 dB at zero,
+       67.7 dB at 0.25 V and 61.3 dB at 0.31 V of differential output, while the gain bench looked at
+       0.1 V only and reported 75.2 dB.
+     - hides the real margin of ota1_gain
+     - More room on the PMOS side of OTA1's output stage. The gain bench reports the lowest incremental
+       gain over 0.3 V each way (0.6 Vref) and prints OTA1's linear output range.
+     - ota1 row at every corner
+   * - 15
+     - The noise estimate (19.3 uV at ss_hot) counts kT/C of Cs1 only and leaves out Cx2, Cr2 and the
+       comparator (2.0, 1.1 and 3.1 uV). With them it is 19.8 uV, and 20.05 uV with the smallest
+       capacitors. The noise tests check arithmetic only, so a misplaced noise source fails no test.
+     - the noise row passes by omission
+     - The bench prints and adds every term. OTA1 is resized for an estimate of at most 17 uV at ss_hot on
+       the extracted integrator 1. A test runs the bench's own deck with a source of known density at
+       OTA1's input.
+     - noise row; noise test with a known source; crossing with slow devices and the smallest passives

@@ -15,19 +15,45 @@ class SimulationError(Exception):
     pass
 
 
-def deck_body(path):
-    """The deck's lines without its title and .end, with its .include paths made absolute."""
+def subcircuits(text):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def deck_body(path, skip=()):
+    """The deck's lines without its title and .end, with the project's own includes read in.
+
+    Subcircuits named in skip are left out wherever they are defined, because the cell netlist already holds
+    them (a drawn block comes as its extraction). Includes outside the project keep their absolute paths.
+    """
     path = Path(path)
-    lines = path.read_text().split("\n")[1:]
-    body = []
+    return "\n".join(_lines(path, path.read_text().split("\n")[1:], {name.lower() for name in skip}))
+
+
+def _lines(path, lines, skip):
+    body, dropping = [], None
     for line in lines:
+        words = line.split()
         if line.strip().lower() == ".end":
             continue
+        if dropping:
+            if words[:1] and words[0].lower() == ".ends":
+                dropping = None
+            continue
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() in skip:
+            dropping = words[1]
+            continue
         match = re.match(r"(?i)\.include\s+(\S+)", line)
-        if match and not os.path.isabs(match[1]):
-            line = f".include {(path.parent / match[1]).resolve()}"
+        if match:
+            included = Path(match[1]) if os.path.isabs(match[1]) else (path.parent / match[1]).resolve()
+            if ROOT in included.parents:
+                body += _lines(included, included.read_text().split("\n"), skip)
+                continue
+            line = f".include {included}"
         body.append(line)
-    return "\n".join(body)
+    if dropping:
+        raise SimulationError(f"{path}: .subckt {dropping} has no .ends")
+    return body
 
 
 def signoff_paths():

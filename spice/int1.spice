@@ -7,7 +7,7 @@
 * Cs1 = 8 units and Ci1 = 56 units of 250 fF each side (k1 = 1/7), group A = Cs1/4
 * Ci from outp to inn (sump) and from outn to inp (sumn), so outp - outn rises with vinp - vinn
 
-xota sumn sump outp outn vcm vbp vbpc vbnc vbn ph1 ph1b ph2 ph2b vdd vss ota1
+xota sumn sump outp outn vcm vbp vbpc vbnc vbn ph1 ph1b ph2 ph2b rst vdd vss ota1
 
 * p side sampling array, top plate topp
 xcsap1 topp botap cap_cmim w=12.86u l=12.86u
@@ -77,36 +77,22 @@ xcip54 sump outp cap_cmim w=12.86u l=12.86u
 xcip55 sump outp cap_cmim w=12.86u l=12.86u
 xcip56 sump outp cap_cmim w=12.86u l=12.86u
 
-* p side top-plate switches
-xstvp1 topp vcmi ph1 ph1b vdd vss tgate
-xstvp2 topp vcmi ph1 ph1b vdd vss tgate
-xstvp3 topp vcmi ph1 ph1b vdd vss tgate
-xstvp4 topp vcmi ph1 ph1b vdd vss tgate
-xstsp1 topp sump ph2 ph2b vdd vss tgate
-xstsp2 topp sump ph2 ph2b vdd vss tgate
-xstsp3 topp sump ph2 ph2b vdd vss tgate
-xstsp4 topp sump ph2 ph2b vdd vss tgate
+* p side top-plate switches, four unit fingers for the eight units of Cs1
+xstvp topp vcmi ph1 ph1b vdd vss tgate_x4
+xstsp topp sump ph2 ph2b vdd vss tgate_x4
 
-* p side group B bottom-plate switches
-xsbip1 botbp vinp sin sinb vdd vss tgate
-xsbip2 botbp vinp sin sinb vdd vss tgate
-xsbip3 botbp vinp sin sinb vdd vss tgate
-xsbcp1 botbp vcm scm scmb vdd vss tgate
-xsbcp2 botbp vcm scm scmb vdd vss tgate
-xsbcp3 botbp vcm scm scmb vdd vss tgate
-xsbpp1 botbp vrefp sdp sdpb vdd vss tgate
-xsbpp2 botbp vrefp sdp sdpb vdd vss tgate
-xsbpp3 botbp vrefp sdp sdpb vdd vss tgate
-xsbnp1 botbp vrefn sdn sdnb vdd vss tgate
-xsbnp2 botbp vrefn sdn sdnb vdd vss tgate
-xsbnp3 botbp vrefn sdn sdnb vdd vss tgate
+* p side group B bottom-plate switches, three unit fingers for six units
+xsbip botbp vinp sin sinb vdd vss tgate_x3
+xsbcp botbp vcm scm scmb vdd vss tgate_x3
+xsbpp botbp vrefp sdp sdpb vdd vss tgate_x3
+xsbnp botbp vrefn sdn sdnb vdd vss tgate_x3
 
 * p side group A bottom-plate switches, test levels first
-xsatp1 botap vrefp stp stpb vdd vss tgate
-xsaup1 botap vrefn stn stnb vdd vss tgate
-xsaip1 botap vinp sin sinb vdd vss tgate
-xsapp1 botap vrefp sdp sdpb vdd vss tgate
-xsanp1 botap vrefn sdn sdnb vdd vss tgate
+xsatp botap vrefp stp stpb vdd vss tgate
+xsaup botap vrefn stn stnb vdd vss tgate
+xsaip botap vinp sin sinb vdd vss tgate
+xsapp botap vrefp sdp sdpb vdd vss tgate
+xsanp botap vrefn sdn sdnb vdd vss tgate
 
 * n side sampling array, top plate topn
 xcsan1 topn botan cap_cmim w=12.86u l=12.86u
@@ -176,52 +162,28 @@ xcin54 sumn outn cap_cmim w=12.86u l=12.86u
 xcin55 sumn outn cap_cmim w=12.86u l=12.86u
 xcin56 sumn outn cap_cmim w=12.86u l=12.86u
 
-* n side top-plate switches
-xstvn1 topn vcmi ph1 ph1b vdd vss tgate
-xstvn2 topn vcmi ph1 ph1b vdd vss tgate
-xstvn3 topn vcmi ph1 ph1b vdd vss tgate
-xstvn4 topn vcmi ph1 ph1b vdd vss tgate
-xstsn1 topn sumn ph2 ph2b vdd vss tgate
-xstsn2 topn sumn ph2 ph2b vdd vss tgate
-xstsn3 topn sumn ph2 ph2b vdd vss tgate
-xstsn4 topn sumn ph2 ph2b vdd vss tgate
+* n side top-plate switches, four unit fingers for the eight units of Cs1
+xstvn topn vcmi ph1 ph1b vdd vss tgate_x4
+xstsn topn sumn ph2 ph2b vdd vss tgate_x4
 
-* n side group B bottom-plate switches
-xsbin1 botbn vinn sin sinb vdd vss tgate
-xsbin2 botbn vinn sin sinb vdd vss tgate
-xsbin3 botbn vinn sin sinb vdd vss tgate
-xsbcn1 botbn vcm scm scmb vdd vss tgate
-xsbcn2 botbn vcm scm scmb vdd vss tgate
-xsbcn3 botbn vcm scm scmb vdd vss tgate
-xsbpn1 botbn vrefn sdp sdpb vdd vss tgate
-xsbpn2 botbn vrefn sdp sdpb vdd vss tgate
-xsbpn3 botbn vrefn sdp sdpb vdd vss tgate
-xsbnn1 botbn vrefp sdn sdnb vdd vss tgate
-xsbnn2 botbn vrefp sdn sdnb vdd vss tgate
-xsbnn3 botbn vrefp sdn sdnb vdd vss tgate
+* n side group B bottom-plate switches, three unit fingers for six units
+xsbin botbn vinn sin sinb vdd vss tgate_x3
+xsbcn botbn vcm scm scmb vdd vss tgate_x3
+xsbpn botbn vrefn sdp sdpb vdd vss tgate_x3
+xsbnn botbn vrefp sdn sdnb vdd vss tgate_x3
 
 * n side group A bottom-plate switches, test levels first
-xsatn1 botan vrefn stp stpb vdd vss tgate
-xsaun1 botan vrefp stn stnb vdd vss tgate
-xsain1 botan vinn sin sinb vdd vss tgate
-xsapn1 botan vrefn sdp sdpb vdd vss tgate
-xsann1 botan vrefp sdn sdnb vdd vss tgate
+xsatn botan vrefn stp stpb vdd vss tgate
+xsaun botan vrefp stn stnb vdd vss tgate
+xsain botan vinn sin sinb vdd vss tgate
+xsapn botan vrefn sdp sdpb vdd vss tgate
+xsann botan vrefp sdn sdnb vdd vss tgate
 
-* Reset: outputs shorted, summing nodes held at VCMI, so each Ci keeps VCM - VCMI
-xrso outp outn rst rstb vdd vss tgate
+* Reset: outputs on VCM and summing nodes on VCMI, so each Ci keeps VCM - VCMI and both common modes are
+* defined while the CMFB control node sits on its bias
+xrop outp vcm rst rstb vdd vss tgate
+xron outn vcm rst rstb vdd vss tgate
 xrsp sump vcmi rst rstb vdd vss tgate
 xrsn sumn vcmi rst rstb vdd vss tgate
-
-* Estimated wire loads
-cwsp sump vss 40f
-cwsn sumn vss 40f
-cwtp topp vss 30f
-cwtn topn vss 30f
-cwap botap vss 15f
-cwan botan vss 15f
-cwbp botbp vss 30f
-cwbn botbn vss 30f
-cwop outp vss 60f
-cwon outn vss 60f
 
 .ends int1

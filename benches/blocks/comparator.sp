@@ -1,16 +1,14 @@
-* comparator testbench body, included after the corner lines
-
-.include build/xschem/comparator.spice
+* Comparator: decisions at +-1 mV and +-300 mV, decision time, idle current
 
 .param period=976.5625n
 .param half={period/2}
 .param cm=0.6
 
-vsup vdd 0 {supply}
+vsup vdd 0 {vdd}
 vss vss 0 0
 
 * ph1 with 1 ns edges through 50 ohm, low for the first half period
-vclk clk_src 0 pulse(0 {supply} {half} 1n 1n {half-1n} {period})
+vclk clk_src 0 pulse(0 {vdd} {half} 1n 1n {half-1n} {period})
 rclk clk_src clk 50
 
 * preset cycle, then -300 mV, +1 mV, -1 mV, +300 mV, -300 mV, +1 mV
@@ -28,14 +26,12 @@ rinp inp_src inp 1k
 rinn inn_src inn 1k
 
 * rst for the first cycle, released 20 ns after ph1 falls
-vrst rst_src 0 pwl(0 {supply} {period+t0} {supply} {period+t0+1n} 0)
+vrst rst_src 0 pwl(0 {vdd} {period+t0} {vdd} {period+t0+1n} 0)
 rrst rst_src rst 50
 
 xdut inp inn clk rst q qb vdd vss comparator
 cq q 0 20f
 cqb qb 0 20f
-
-.options method=gear reltol=1e-4
 
 .control
 set noaskquit
@@ -83,4 +79,12 @@ echo "sign_p300mv_ok = $&sign_p300mv_ok"
 echo "sign_m300mv_ok = $&sign_m300mv_ok"
 echo "idd_eval_na = $&idd_eval_na"
 echo "idd_reset_na = $&idd_reset_na"
+let decision_max_ns = max(decision_p1mv_ns, decision_m1mv_ns)
+let signs_ok = preset_ok and sign_p1mv_ok and sign_m1mv_ok and sign_p300mv_ok and sign_m300mv_ok
+let idd_idle_na = max(idd_eval_na, idd_reset_na)
+echo "decision_max_ns = $&decision_max_ns"
+echo "signs_ok = $&signs_ok"
+echo "idd_idle_na = $&idd_idle_na"
 .endc
+
+.end

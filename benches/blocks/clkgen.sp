@@ -1,14 +1,12 @@
-* clkgen testbench body, included after the corner lines
-
-.include build/xschem/clkgen.spice
+* Clock generator: non-overlap, delayed phases, edges and supply current
 
 .param period=976.5625n
 .param half={period/2}
 
-vsup vdd 0 {supply}
+vsup vdd 0 {vdd}
 vss vss 0 0
 
-vclk clk_src 0 pulse(0 {supply} {half} 1n 1n {half-1n} {period})
+vclk clk_src 0 pulse(0 {vdd} {half} 1n 1n {half-1n} {period})
 rclk clk_src clk 50
 
 xdut clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd vss clkgen
@@ -22,8 +20,6 @@ c5 ph2 0 0.5p
 c6 ph2b 0 0.5p
 c7 ph2d 0 0.5p
 c8 ph2db 0 0.5p
-
-.options method=gear reltol=1e-4
 
 .control
 set noaskquit
@@ -65,6 +61,14 @@ echo "nov_ph2_ph1d_ns = $&nov_ph2_ph1d_ns"
 echo "nov_ph2d_ph1d_ns = $&nov_ph2d_ph1d_ns"
 echo "delay_ph1_ph1d_ns = $&delay_ph1_ph1d_ns"
 echo "delay_ph2_ph2d_ns = $&delay_ph2_ph2d_ns"
+let nov_min_ns = min(min(min(nov_ph1_ph2_ns, nov_ph1d_ph2_ns), min(nov_ph1_ph2d_ns, nov_ph1d_ph2d_ns)), min(min(nov_ph2_ph1_ns, nov_ph2d_ph1_ns), min(nov_ph2_ph1d_ns, nov_ph2d_ph1d_ns)))
+let nov_max_ns = max(max(max(nov_ph1_ph2_ns, nov_ph1d_ph2_ns), max(nov_ph1_ph2d_ns, nov_ph1d_ph2d_ns)), max(max(nov_ph2_ph1_ns, nov_ph2d_ph1_ns), max(nov_ph2_ph1d_ns, nov_ph2d_ph1d_ns)))
+let delay_min_ns = min(delay_ph1_ph1d_ns, delay_ph2_ph2d_ns)
+let delay_max_ns = max(delay_ph1_ph1d_ns, delay_ph2_ph2d_ns)
+echo "nov_min_ns = $&nov_min_ns"
+echo "nov_max_ns = $&nov_max_ns"
+echo "delay_min_ns = $&delay_min_ns"
+echo "delay_max_ns = $&delay_max_ns"
 
 * 10 to 90 % edges, and skew of each complement against its partner
 let edge_max_ns = 0
@@ -103,3 +107,5 @@ meas tran idd avg i(vsup) from=2.44u to=4.39u
 let idd_ua = -idd * 1e6
 echo "idd_ua = $&idd_ua"
 .endc
+
+.end

@@ -1,18 +1,16 @@
-* swdec testbench body, included after the corner lines
-
-.include build/xschem/swdec.spice
+* Switch decoder: truth table over reset, test levels and both decisions, edges and supply current
 
 .param period=976.5625n
 .param half={period/2}
 
-vsup vdd 0 {supply}
+vsup vdd 0 {vdd}
 vss vss 0 0
 
 * phases as the clock generator makes them: 3 ns non-overlap, delayed phases fall 2 ns later
-vph2 ph2_src 0 pulse(0 {supply} 3n 1n 1n {half-7n} {period})
-vph2d ph2d_src 0 pulse(0 {supply} 3n 1n 1n {half-5n} {period})
-vph1 ph1_src 0 pulse(0 {supply} {half+3n} 1n 1n {half-7n} {period})
-vph1d ph1d_src 0 pulse(0 {supply} {half+3n} 1n 1n {half-5n} {period})
+vph2 ph2_src 0 pulse(0 {vdd} 3n 1n 1n {half-7n} {period})
+vph2d ph2d_src 0 pulse(0 {vdd} 3n 1n 1n {half-5n} {period})
+vph1 ph1_src 0 pulse(0 {vdd} {half+3n} 1n 1n {half-7n} {period})
+vph1d ph1d_src 0 pulse(0 {vdd} {half+3n} 1n 1n {half-5n} {period})
 rph1 ph1_src ph1 50
 rph2 ph2_src ph2 50
 rph1d ph1d_src ph1d 50
@@ -21,12 +19,12 @@ rph2d ph2d_src ph2d 50
 * te, tp and rst move 20 ns after clk falls, d 10 ns after ph1 rises
 .param t0=20n
 .param td={half+13n}
-vrst rst_src 0 pwl(0 {supply} {2*period+t0} {supply} {2*period+t0+1n} 0)
-vte te_src 0 pwl(0 0 {4*period+t0} 0 {4*period+t0+1n} {supply} {6*period+t0} {supply} {6*period+t0+1n} 0)
-vtp tp_src 0 pwl(0 0 {4*period+t0} 0 {4*period+t0+1n} {supply} {5*period+t0} {supply} {5*period+t0+1n} 0)
-vd d_src 0 pwl(0 0 {td} 0 {td+1n} {supply} {period+td} {supply} {period+td+1n} 0
-+ {2*period+td} 0 {2*period+td+1n} {supply} {3*period+td} {supply} {3*period+td+1n} 0
-+ {4*period+td} 0 {4*period+td+1n} {supply} {5*period+td} {supply} {5*period+td+1n} 0)
+vrst rst_src 0 pwl(0 {vdd} {2*period+t0} {vdd} {2*period+t0+1n} 0)
+vte te_src 0 pwl(0 0 {4*period+t0} 0 {4*period+t0+1n} {vdd} {6*period+t0} {vdd} {6*period+t0+1n} 0)
+vtp tp_src 0 pwl(0 0 {4*period+t0} 0 {4*period+t0+1n} {vdd} {5*period+t0} {vdd} {5*period+t0+1n} 0)
+vd d_src 0 pwl(0 0 {td} 0 {td+1n} {vdd} {period+td} {vdd} {period+td+1n} 0
++ {2*period+td} 0 {2*period+td+1n} {vdd} {3*period+td} {vdd} {3*period+td+1n} 0
++ {4*period+td} 0 {4*period+td+1n} {vdd} {5*period+td} {vdd} {5*period+td+1n} 0)
 rrst rst_src rst 50
 rte te_src te 50
 rtp tp_src tp 50
@@ -51,8 +49,6 @@ c12 sdnb 0 0.5p
 c13 rsti 0 0.5p
 c14 rstib 0 0.5p
 c15 rstc 0 0.5p
-
-.options method=gear reltol=1e-4
 
 .control
 set noaskquit
@@ -165,3 +161,5 @@ meas tran idd avg i(vsup) from=$&tstart to=$&tstop
 let idd_ua = -idd * 1e6
 echo "idd_ua = $&idd_ua"
 .endc
+
+.end

@@ -1,10 +1,0 @@
-comparator testbench, ss_cold
-
-.lib cornerMOSlv.lib mos_ss
-.lib cornerCAP.lib cap_wcs
-.lib cornerRES.lib res_wcs
-.param supply=1.08
-.temp -10
-
-.include benches/design/comparator_bench.inc
-.end

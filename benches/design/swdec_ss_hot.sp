@@ -1,10 +1,0 @@
-swdec testbench, ss_hot
-
-.lib cornerMOSlv.lib mos_ss
-.lib cornerCAP.lib cap_wcs
-.lib cornerRES.lib res_wcs
-.param supply=1.08
-.temp 70
-
-.include benches/design/swdec_bench.inc
-.end

@@ -90,3 +90,110 @@ each with "timestep too small". A deck that is not changed stops at the same ins
 three runs are open in the pending list with their figures at the other corners. The trigger inside the
 MOS model is not found yet. The next step is to take the stopped ff_cold start-up deck (25 us, about two
 minutes) and narrow it down block by block as was done for the clock generator.
+
+## Drawn integrator 1: rule and netlist failures of the first layout
+
+The first GDS from layout/int1.tcl had six kinds of KLayout rule violation (signoff drc on
+signoff/int1.toml) and failed LVS. Each was mended in the script, and the next run gave zero
+violations and an LVS match.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| pSD.i (116) and pSD.j (77) | With a poly contact on one side only, the generator puts the guard ring 0.40 um from the diffusion on the other side, which leaves no room for the pSD enclosure of a PMOS gate or the pSD space to an NMOS gate | Every device takes poly contacts on both sides |
+| M3.c1 (379) and V3.c1 (8) | Metal3 drops stopped flush with their Via2 and Via3 cuts | The drops run 0.06 um past each via |
+| V1.c (194) and V1.c1 (34) | The poly contact's own Metal1 is 0.2 um tall, too short to enclose a Via1 on the input pair's gates | A Metal1 pad grown towards the device |
+| M2.d (126) | The unused top-row gate pads of 0.3 um gates are under the Metal2 minimum area | Those pads are extended away from the device |
+| M2.b (8) | For the 0.5 um wide MNT the generator's own source and drain via pads sit 0.14 um from its gate pads | Narrow single fingers take their own vias and leave sideways on Metal2 |
+| LVS refused spice/int1.spice | The estimated wire loads (cw*) are ideal capacitors | Removed, since the extraction now carries the wiring |
+
+The ota1 row of signoff/int1.toml still fails with the bench as it stands: its deck takes its bias
+from the bias block, which has no layout, and a row of a drawn block must be simulated with every
+block extracted. On the extracted integrator with the bias schematic the OTA1 gain is 82.0 dB at tt,
+73.4 dB at ss_hot, 80.1 dB at ss_cold and 83.8 dB at ff_cold (signoff run --only spec).
+
+## Drawn bias block: Metal2 area at the resistor heads
+
+The first GDS from layout/bias.tcl matched its schematic in LVS (28 devices and 13 ports) but had 14 M2.d
+violations in the KLayout deck (signoff run --only drc,lvs,pex on signoff/int1.toml), two at each rppd. The
+resistor generator's own Metal2 pad over each head is 0.36 by 0.37 um, which is 0.133 um² against the 0.144 um²
+minimum. Each head now gets a 0.4 um square of Metal2 under its via stack, and the next run gave zero
+violations and the same LVS match.
+
+With the bias block drawn and extracted as well, the whole run of signoff/int1.toml passes. The OTA1 gain is
+82.0 dB at tt, 73.4 dB at ss_hot, 80.1 dB at ss_cold and 83.8 dB at ff_cold, the same as with the bias schematic.
+
+## OTA1 headroom at 1.08 V and the whole noise count
+
+The first cut of OTA1 lost its gain on the PMOS side of the output stage. With the ota1 bench now taking the
+lowest incremental gain over ±0.3 V of output difference, it gave 62.5 dB at ss_hot (75.4 dB at zero, 77.5 dB
+at tt, 70.8 dB at ss_cold, 79.3 dB at ff_cold), and the gain stayed at 60 dB or more only up to 0.32 V. At
++0.3 V the PMOS cascode had 0.08 V across it against a saturation voltage of 0.13 V, while the PMOS sources
+sat 0.08 V above theirs, because the bias resistor RP1 gave them more drop than they need.
+
+Counted whole, the noise estimate of the first cut was 19.7 µV at ss_hot (OTA1 17.5 µV, of which 14.6 in
+band and 9.5 folded, kT/C of Cs1 8.2 µV, Cx2 1.9 µV, Cr2 1.0 µV and the comparator 3.1 µV). The sources and
+sinks gave two thirds of the OTA's share, because their gm was 1.05 and 1.47 times that of the input
+devices.
+
+| Attempt | gain_db ss_hot (dB) | output range ss_hot (V) | vn_uvrms ss_hot (µV) |
+|---|---|---|---|
+| first cut | 62.5 | 0.32 | 19.7 |
+| input pair 288 µm² in weak inversion, tail 24 µA, sources 12 µA at W/L 24 (216 µm²), sinks W/L 3.6 (230 µm²), PMOS cascodes W/L 100 | 66.7 | 0.36 | 14.4 |
+| the same with RP1 shortened from 78 to 55 µm, so the sources sit 40 mV above saturation | 73.4 | 0.42 | 14.3 |
+
+With the last sizes (ota1, noise and stability benches, schematic) the gain over ±0.3 V is 82.0, 73.4, 80.1
+and 83.8 dB at tt, ss_hot, ss_cold and ff_cold, and the output range 0.63, 0.42, 0.48 and 0.68 V. The noise
+at ss_hot is 14.3 µV (OTA1 11.1 µV, 7.8 in band and 8.0 folded), 15.2 µV with ss devices and the smallest
+capacitors and resistors (bcs), and 14.0 µV on the extracted integrator 1 from layout/int1.tcl with the
+noise bench run by hand on build/extracted/int1.spice. The differential phase margin of OTA1 is at least
+76.9 degrees and the common-mode margin at least 86.3 degrees at every corner, and GBW times beta is 7.1 MHz
+at ss_hot. OTA1 draws 52.1 to 53.3 µA. The swing bench at tt and ss_hot gave x1 peaks of 0.465 and 0.464
+Vref, waveform peaks of 0.780 Vref, and 174 ones.
+
+A DC sweep of the ota1 deck that starts at a large output difference found a false operating point with the
+summing nodes at 1.3 to 2.4 V, and the gain read from it was meaningless. The deck now sweeps each side
+outward from zero.
+
+## Whole-circuit CPU time: clock generator and switch decoder
+
+With the one solver setting for every run (Gear, reltol 1e-4), the supply deck took 164 s of CPU for 24 cycles
+at tt, about 6.8 s a cycle. Its accounting (.option acct) put 86% of the time in device evaluation, at 3.4
+Newton iterations a time point and 800 accepted and 260 rejected time points a cycle, three quarters of them in
+the 20 ns after each clock edge. Two runs of a copy of the deck used only for this search located the cost.
+With the clock generator replaced by ideal phase sources, the time points fell by 30%. With the decoder
+replaced by ideal sources, they fell by only 7%, but its 124 transistors were 30% of the core. The time
+points follow the number of successive edges inside the clock generator (four inverters in each of its four
+delay chains, then the pass gate and split inverter of each output), and the cost of each point follows the
+number of transistors.
+
+The clock generator now makes each delay with a kit rppd resistor and a 74 fF MIM capacitor, followed by one
+restoring inverter and a small split inverter that feeds the phase driver while the complement driver takes
+the restoring inverter directly. Each delayed phase takes its RC delay from the complement of its phase, and
+its complement is the NAND feedback. The decoder's gating NANDs drive the PMOS switch gates themselves, and
+one driver each makes the NMOS gates. The core went from about 416 to 345 transistors, and the time points
+fell by 10% to 13%. Benches hold TE and TP through 1 kohm where they do not change, in place of kit buffers.
+
+| Attempt | Result |
+|---|---|
+| delay from one long-channel inverter loaded by a MIM capacitor | delayed-phase lag 0.88 ns at ff_cold and ph1 to ph2d 13.5 ns at ss_hot (clock generator bench), because the capacitor corner adds to the MOS spread; not used |
+| RC delays, complement driver feeding the phase driver | OTA1 output common mode in operation -8 to -14 mV at tt against -3 mV before, from the 0.25 ns complement skew of every switch; ph1d lag 1.01 ns at ff_cold in the core |
+| split inverter for the phase, second resistor 44 um long | complement skew under 0.14 ns, OTA1 common mode -6 to -7 mV at tt, lag 1.45 to 2.72 ns in the core |
+| tmax of 10 ns and 20 ns in place of 5 ns | 5% and 7% less CPU; not used, since the 5 ns step is part of the setting that carried the long runs |
+| clock with tanh edges from a behavioural source, no breakpoints | 18% more CPU; not used |
+| clock edges of 3 ns in place of 1 ns | no change |
+
+Paired runs of the 10-cycle supply deck at tt on the same machine load gave 76.9 s before and 55.2 s after
+(-28%, schematic). At ss_hot the 24-cycle deck took 178.7 s before and 109.3 s after. The whole-circuit
+timing in the core, from a 9-cycle run at each corner, is 3.97 to 7.33 ns of non-overlap, 1.45 to 2.72 ns of
+delayed-phase lag, edges under 0.6 ns into the switch gates and DOUT settled 14 ns after CLK rises.
+
+## Start-up run stopped during the supply ramp at ss_cold
+
+With the new clock generator, the start-up run at ss_cold stopped with "timestep too small" at 7.36 us,
+while the supply ramp stood at 0.79 V and the reset was still held. The waveforms up to that point show the
+StrongARM comparator regenerating slowly on the 0.9 mV between the two reset outputs of OTA2 at that supply
+(108 ns for one decision a cycle earlier). In eight runs with the maximum step moved from 4.96 to 5.03 ns,
+the deck stopped once. The comparator clock is now gated off by the comparator reset, so the StrongARM stays
+precharged while its latch is preset, as it does not need to decide in reset. The same eight runs went
+through, and so did the start-up deck at all four corners. As with every time-step failure here, a run that
+now goes through proves little about the trigger inside the MOS model.
