@@ -54,45 +54,7 @@ foreach {name type width length fingers drain gate source body} $devices {
 }
 
 # Drawing helpers
-proc snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Connections to the channel: drops rise on Metal3 from below, feeds come down on Metal5 from above
-set drops {}
-set feeds {}
-
-proc drop {net x y} {
-    lappend ::drops [list $net $x $y]
-}
-
-proc feed {net x y} {
-    lappend ::feeds [list $net $x $y]
-}
-
-proc sd_stack {x y} {
-    square via1 $x $y 0.2
-    rect m2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.575}]
-    square via2 $x $y 0.2
-}
-
-proc body_stack {x y net} {
-    square m1 $x $y 0.4
-    square via1 $x $y 0.2
-    square m2 $x $y 0.4
-    square via2 $x $y 0.2
-    drop $net $x $y
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Metal2 up to Metal5. The resistor heads' own Metal2 is under the minimum area, so it is grown here.
 proc up_stack {x y} {
@@ -103,16 +65,6 @@ proc up_stack {x y} {
     square m4 $x $y 0.4
     square via4 $x $y 0.2
     square m5 $x $y 0.4
-}
-
-# Metal2 line through the gate pads to a drop beside the device
-proc gate_line {gates y to net} {
-    set xs [concat $gates $to]
-    set low [tcl::mathfunc::min {*}$xs]
-    set high [tcl::mathfunc::max {*}$xs]
-    rect m2 [expr {$low - 0.2}] [expr {$y - 0.145}] [expr {$high + 0.2}] [expr {$y + 0.145}]
-    square via2 $to $y 0.2
-    drop $net $to $y
 }
 
 # One generator MOS with its ring, lower left of the ring's centre line at x y
@@ -191,22 +143,6 @@ proc resistor {name length x y bottom_net top_net} {
     return [expr {$x + 1.62}]
 }
 
-# MiM capacitor, both plates fed down from its bottom edge
-proc mim {name side x y top_net bottom_net} {
-    set size [expr {$side + 1.2}]
-    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    # The generator stops a side at 30 um, so its limit is raised to the rule deck's 5625 um2 (MIM.g)
-    magic::gencell sg13g2::cap_cmim $name w $side l $side wmax 75 lmax 75 doports 0
-    feed $bottom_net [expr {$x + 2.5}] $y
-
-    set tx [expr {$x + $size - 2.5}]
-    rect m6 [expr {$tx - 0.82}] [expr {$y - 3.0}] [expr {$tx + 0.82}] [expr {$y + 1.5}]
-    rect m5 [expr {$tx - 0.7}] [expr {$y - 2.8}] [expr {$tx + 0.7}] [expr {$y - 1.4}]
-    square via5 $tx [expr {$y - 2.1}] 1.0
-    feed $top_net $tx [expr {$y - 1.4}]
-    return $size
-}
-
 # Start
 cellname rename (UNNAMED) bias
 box values 0um 0um 0um 0um
@@ -229,14 +165,7 @@ foreach net [lsort -unique $nets] {
         lappend order $net
     }
 }
-set track 1.2
-set channel_bottom 1.5
-set channel_top [expr {$channel_bottom + [llength $order] * $track}]
-set index 0
-foreach net [lreverse $order] {
-    set bus($net) [expr {$channel_bottom + ($index + 0.5) * $track}]
-    incr index
-}
+set channel_top [channel $order]
 
 # Resistors and capacitors above the channel
 set base [expr {$channel_top + 9.0}]
@@ -256,37 +185,11 @@ units microns
 property MASKHINTS_EXTBLOCK $extblock
 
 # Drops, feeds and buses
-foreach item $drops {
-    lassign $item net dx dy
-    rect m3 [expr {$dx - 0.1}] [expr {$dy - 0.16}] [expr {$dx + 0.1}] [expr {$bus($net) + 0.2}]
-    square via3 $dx $bus($net) 0.2
-    lappend reach($net) $dx
-}
-foreach item $feeds {
-    lassign $item net fx fy
-    rect m5 [expr {$fx - 0.2}] [expr {$bus($net) - 0.15}] [expr {$fx + 0.2}] $fy
-    square via4 $fx $bus($net) 0.2
-    lappend reach($net) $fx
-}
-
 set left -4.0
-foreach net $order {
-    set xs [list $left [expr {$left + 1.0}]]
-    if {[info exists reach($net)]} {
-        lappend xs {*}$reach($net)
-    }
-    set y $bus($net)
-    rect m4 [tcl::mathfunc::min {*}$xs] [expr {$y - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.3}]
-}
+route $order $left 0.4
 
 # Port labels at the left end of each bus
-foreach net $ports {
-    set y $bus($net)
-    box values [snap $left]um [snap [expr {$y - 0.3}]]um [snap [expr {$left + 0.6}]]um [snap [expr {$y + 0.3}]]um
-    label $net c m4
-    select area label
-    port make
-}
+labels $ports $ports $left
 
 select top cell
 gds write bias

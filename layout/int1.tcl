@@ -94,55 +94,7 @@ set p_rows {0 3 4 7}
 set group_a {3,7 4,8 2,8 5,7}
 
 # Drawing helpers
-proc snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Connections to the channel: drops rise on Metal3, feeds come down on Metal5
-set drops {}
-set feeds {}
-
-proc drop {net x y} {
-    lappend ::drops [list $net $x $y]
-}
-
-proc feed {net x y} {
-    lappend ::feeds [list $net $x $y]
-}
-
-proc sd_stack {x y} {
-    square via1 $x $y 0.2
-    rect m2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.575}]
-    square via2 $x $y 0.2
-}
-
-proc body_stack {x y net} {
-    square m1 $x $y 0.4
-    square via1 $x $y 0.2
-    square m2 $x $y 0.4
-    square via2 $x $y 0.2
-    drop $net $x $y
-}
-
-# Metal2 line through the gate pads to a drop beside the device
-proc gate_line {gates y to net} {
-    set xs [concat $gates $to]
-    set low [tcl::mathfunc::min {*}$xs]
-    set high [tcl::mathfunc::max {*}$xs]
-    rect m2 [expr {$low - 0.2}] [expr {$y - 0.145}] [expr {$high + 0.2}] [expr {$y + 0.145}]
-    square via2 $to $y 0.2
-    drop $net $to $y
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # One generator MOS with its ring, lower left of the ring's centre line at x y
 proc mos {name type finger length fingers x y {vias 0} {gate_vias 100}} {
@@ -282,21 +234,6 @@ proc pair {name width fingers length x top drain_a drain_b gate_a gate_b tail} {
     return [dict get $m x1]
 }
 
-# MiM capacitor beside the array, both plates fed down from its bottom edge
-proc mim {name side x y top_net bottom_net} {
-    set size [expr {$side + 1.2}]
-    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    magic::gencell sg13g2::cap_cmim $name w $side l $side doports 0
-    feed $bottom_net [expr {$x + 2.5}] $y
-
-    set tx [expr {$x + $size - 2.5}]
-    rect m6 [expr {$tx - 0.82}] [expr {$y - 3.0}] [expr {$tx + 0.82}] [expr {$y + 1.5}]
-    rect m5 [expr {$tx - 0.7}] [expr {$y - 2.8}] [expr {$tx + 0.7}] [expr {$y - 1.4}]
-    square via5 $tx [expr {$y - 2.1}] 1.0
-    feed $top_net $tx [expr {$y - 1.4}]
-    return $size
-}
-
 # OTA1 nets by their names in integrator 1
 proc ota {net} {
     if {[info exists ::ota_net($net)]} {
@@ -356,14 +293,7 @@ foreach net [concat $ports [lsort -unique [lmap item $drops {lindex $item 0}]]] 
         lappend order $net
     }
 }
-set track 1.2
-set channel_bottom 1.5
-set channel_top [expr {$channel_bottom + [llength $order] * $track}]
-set index 0
-foreach net [lreverse $order] {
-    set bus($net) [expr {$channel_bottom + ($index + 0.5) * $track}]
-    incr index
-}
+set channel_top [channel $order]
 
 # Array above the channel, centred on the device row
 set ax [expr {$row_right / 2.0 - 18 * $pitch_x / 2.0}]
@@ -509,39 +439,11 @@ square via5 $tx [expr {$ay - 2.1}] 1.0
 feed vss $tx [expr {$ay - 2.8}]
 
 # Drops, feeds and buses
-foreach item $drops {
-    lassign $item net dx dy
-    rect m3 [expr {$dx - 0.1}] [expr {$dy - 0.16}] [expr {$dx + 0.1}] [expr {$bus($net) + 0.2}]
-    square via3 $dx $bus($net) 0.2
-    lappend reach($net) $dx
-}
-foreach item $feeds {
-    lassign $item net fx fy
-    rect m5 [expr {$fx - 0.3}] [expr {$bus($net) - 0.15}] [expr {$fx + 0.3}] $fy
-    square via4 $fx $bus($net) 0.2
-    lappend reach($net) $fx
-}
-
 set left [expr {min($ax, -2.0) - 2.0}]
-foreach net $order {
-    set xs [list $left [expr {$left + 1.0}]]
-    if {[info exists reach($net)]} {
-        lappend xs {*}$reach($net)
-    }
-    set y $bus($net)
-    rect m4 [tcl::mathfunc::min {*}$xs] [expr {$y - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.3}]
-}
+route $order $left 0.6
 
 # Port labels at the left end of each bus, and the inner nets that benches probe
-foreach net [concat $ports {sump sumn xota_cmc}] {
-    set y $bus($net)
-    box values [snap $left]um [snap [expr {$y - 0.3}]]um [snap [expr {$left + 0.6}]]um [snap [expr {$y + 0.3}]]um
-    label $net c m4
-    if {[lsearch $ports $net] >= 0} {
-        select area label
-        port make
-    }
-}
+labels [concat $ports {sump sumn xota_cmc}] $ports $left
 
 select top cell
 gds write int1

@@ -1,0 +1,117 @@
+# Drawing helpers shared by the layout scripts
+
+proc snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Connections to the channel: drops rise on Metal3, feeds come down on Metal5
+set drops {}
+set feeds {}
+
+proc drop {net x y} {
+    lappend ::drops [list $net $x $y]
+}
+
+proc feed {net x y} {
+    lappend ::feeds [list $net $x $y]
+}
+
+proc sd_stack {x y} {
+    square via1 $x $y 0.2
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.575}]
+    square via2 $x $y 0.2
+}
+
+proc body_stack {x y net} {
+    square m1 $x $y 0.4
+    square via1 $x $y 0.2
+    square m2 $x $y 0.4
+    square via2 $x $y 0.2
+    drop $net $x $y
+}
+
+# Metal2 line through the gate pads to a drop beside the device
+proc gate_line {gates y to net} {
+    set xs [concat $gates $to]
+    set low [tcl::mathfunc::min {*}$xs]
+    set high [tcl::mathfunc::max {*}$xs]
+    rect m2 [expr {$low - 0.2}] [expr {$y - 0.145}] [expr {$high + 0.2}] [expr {$y + 0.145}]
+    square via2 $to $y 0.2
+    drop $net $to $y
+}
+
+# Channel of horizontal Metal4 buses, one a net, the first net of order on top; returns the channel's top
+proc channel {order} {
+    set track 1.2
+    set bottom 1.5
+    set index 0
+    foreach net [lreverse $order] {
+        set ::bus($net) [expr {$bottom + ($index + 0.5) * $track}]
+        incr index
+    }
+    return [expr {$bottom + [llength $order] * $track}]
+}
+
+# Drops up to their bus on Metal3, feeds down to theirs on Metal5, and each bus from left to its last reach
+proc route {order left feed_width} {
+    foreach item $::drops {
+        lassign $item net dx dy
+        rect m3 [expr {$dx - 0.1}] [expr {$dy - 0.16}] [expr {$dx + 0.1}] [expr {$::bus($net) + 0.2}]
+        square via3 $dx $::bus($net) 0.2
+        lappend reach($net) $dx
+    }
+    foreach item $::feeds {
+        lassign $item net fx fy
+        set half [expr {$feed_width / 2.0}]
+        rect m5 [expr {$fx - $half}] [expr {$::bus($net) - 0.15}] [expr {$fx + $half}] $fy
+        square via4 $fx $::bus($net) 0.2
+        lappend reach($net) $fx
+    }
+    foreach net $order {
+        set xs [list $left [expr {$left + 1.0}]]
+        if {[info exists reach($net)]} {
+            lappend xs {*}$reach($net)
+        }
+        set y $::bus($net)
+        rect m4 [tcl::mathfunc::min {*}$xs] [expr {$y - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.3}]
+    }
+}
+
+# Labels at the left end of the buses; those in ports become ports
+proc labels {nets ports left} {
+    foreach net $nets {
+        set y $::bus($net)
+        box values [snap $left]um [snap [expr {$y - 0.3}]]um [snap [expr {$left + 0.6}]]um [snap [expr {$y + 0.3}]]um
+        label $net c m4
+        if {[lsearch $ports $net] >= 0} {
+            select area label
+            port make
+        }
+    }
+}
+
+# MiM capacitor, both plates fed down from its bottom edge
+proc mim {name side x y top_net bottom_net} {
+    set size [expr {$side + 1.2}]
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    # The generator stops a side at 30 um, so its limit is raised to the rule deck's 5625 um2 (MIM.g)
+    magic::gencell sg13g2::cap_cmim $name w $side l $side wmax 75 lmax 75 doports 0
+    feed $bottom_net [expr {$x + 2.5}] $y
+
+    set tx [expr {$x + $size - 2.5}]
+    rect m6 [expr {$tx - 0.82}] [expr {$y - 3.0}] [expr {$tx + 0.82}] [expr {$y + 1.5}]
+    rect m5 [expr {$tx - 0.7}] [expr {$y - 2.8}] [expr {$tx + 0.7}] [expr {$y - 1.4}]
+    square via5 $tx [expr {$y - 2.1}] 1.0
+    feed $top_net $tx [expr {$y - 1.4}]
+    return $size
+}

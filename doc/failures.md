@@ -197,3 +197,14 @@ the deck stopped once. The comparator clock is now gated off by the comparator r
 precharged while its latch is preset, as it does not need to decide in reset. The same eight runs went
 through, and so did the start-up deck at all four corners. As with every time-step failure here, a run that
 now goes through proves little about the trigger inside the MOS model.
+
+## Extracted integrator 1 slowed every whole-circuit run
+
+With integrator 1 and the bias block simulated from Magic's extraction, the supply deck at tt cost about
+half as much CPU again as with their schematics, for the same number of time points (17,142 against 17,324).
+Magic writes every finger of a transistor as a device of its own, so integrator 1 held 225 transistors where
+its schematic has 84, and the extraction adds 1,205 wiring capacitors. Paired 8-cycle runs of a copy of the
+deck took 107.7 s as extracted, 91.1 s without the wiring capacitors (a trial only, never used) and 78.5 s
+with the fingers joined into one device each. `make extracted` now joins the fingers of each transistor
+(eucans/fingers.py, which keeps every capacitor as extracted), and the sign-off configurations simulate that
+netlist. In paired 24-cycle runs at tt the joined extraction took 1.22 times the CPU of the schematics.
