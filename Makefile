@@ -13,7 +13,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := ota1 ota2 comparator clkgen bias swdec tgate tgate_x3 tgate_x4
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists spiceinit pytest test signoff demo crossings layout extracted layout-picture clean
+.PHONY: all netlists spiceinit pytest test signoff demo sim crossings layout extracted layout-picture cosim clean
 
 all: netlists spiceinit
 
@@ -40,13 +40,20 @@ pytest:
 # Sign-off of each configuration over every corner; the last line of each run is its verdict
 CONFIGS := int1 eucans
 
-signoff: netlists extracted
+signoff: netlists extracted cosim
 	@mkdir -p build
 	@set -o pipefail; status=0; for config in $(CONFIGS); do \
 	  signoff run -j $(JOBS) signoff/$$config.toml 2>&1 | tee build/signoff-$$config.log || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 test: netlists pytest signoff
+
+# bist_seq compiled for the self-test deck, which runs it in Icarus through ngspice's d_cosim
+cosim: build/cosim/bist_seq_cosim.vvp
+
+build/cosim/bist_seq_cosim.vvp: rtl/bist_seq.sv benches/bist_seq_cosim.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -s bist_seq_cosim -o $@ $^
 
 # Crossings of the supply, temperature, device and passive ranges outside the sign-off corners, run by hand
 crossings: netlists extracted
@@ -56,6 +63,13 @@ crossings: netlists extracted
 # The whole modulator at typical on a short input
 demo: netlists spiceinit
 	$(PYTHON) -m eucans.demo
+
+# The loop model at typical on its own defaults: SNR, dynamic range and a plot of the spectrum at -5 dBFS
+SIM_OUT ?= build/sim
+MODEL_SIMULATOR ?= verilator
+
+sim:
+	$(PYTHON) -m eucans.model --defaults --simulator $(MODEL_SIMULATOR) --out $(SIM_OUT) --png $(SIM_OUT)/model_spectrum.png
 
 # Integrator 1 drawn by Magic from the kit's generators. A failed script leaves no GDS behind.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

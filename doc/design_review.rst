@@ -143,3 +143,15 @@ of the stopped decks. These faults were found, and the fixes are in the circuit 
        the extracted integrator 1. A test runs the bench's own deck with a source of known density at
        OTA1's input.
      - noise row; noise test with a known source; crossing with slow devices and the smallest passives
+   * - 16
+     - The scaling tool compared its design with a single-factor reference that gives integrator 2 the
+       integrating capacitor of integrator 1 (12.3 pF). Most of the 44 % capacitance saving (36.4 against
+       65.5 pF) therefore comes from a small integrator 2, which a designer using single factors would
+       choose as well, and integrator 1 of the chosen design is in fact 13 % larger than the reference's.
+     - overstates the technique's gain
+     - The tool also prints a second single-factor reference with the same coefficients, whose two
+       integrators share the noise budget for the least total capacitance at the 83 dB floor (32.8 pF,
+       83.00 dB). Against it the chosen design has 11 % more capacitance and 26 % less mean swing. The
+       datasheet shows both references.
+     - scaling tests of the second reference (closed-form capacitors, SNR on the floor, least total
+       capacitance); output of ``python3 -m eucans.scaling``; datasheet, Capacitor scaling

@@ -422,6 +422,31 @@ def conventional(comparator_vrms=COMPARATOR_NOISE_VRMS):
     return Capacitors.from_coefficients(k1, k2, ci1, ci1)
 
 
+# single factor with integrator 2 sized for noise
+
+def noise_sized(reference, comparator_vrms=COMPARATOR_NOISE_VRMS, temperature_c=TEMPERATURE_C):
+    """The single-factor coefficients of reference, with both integrators sized to the SNR floor.
+
+    The conventional design gives integrator 2 the integrating capacitor of integrator 1. Here
+    the noise budget is shared instead so that the total capacitance is least. kT/C goes as
+    A/Ci1 and B/Ci2 while the capacitance goes as (1 + k1) Ci1 and (1 + k2 + k3) Ci2, so each
+    Ci is proportional to the root of its noise over its weight.
+    """
+    k1, k2, k3 = reference.k1, reference.k2, reference.k3
+    loop = float(loop_noise(comparator_spread(comparator_vrms, k1, k2))[0])
+    budget = signal_power() / 10 ** (SNR_FLOOR_DB / 10) - loop
+    if budget <= 0:
+        raise ScalingError("quantisation and comparator noise alone break the SNR floor")
+
+    # noise of each integrator with a 1 F integrating capacitor
+    per_farad = kt_noise(Capacitors.from_coefficients(k1, k2, 1.0, 1.0), temperature_c)
+    first, second = per_farad["cs1"], per_farad["cx2"] + per_farad["cr2"]
+    weight1, weight2 = 1 + k1, 1 + k2 + k3
+    scale = (math.sqrt(first * weight1) + math.sqrt(second * weight2)) / budget
+    return Capacitors.from_coefficients(k1, k2, math.sqrt(first / weight1) * scale,
+                                        math.sqrt(second / weight2) * scale)
+
+
 # multicriteria minimisation (thesis section 3.6)
 
 UNIT1_F = UNIT1.capacitance_ff * 1e-15
@@ -610,16 +635,26 @@ def plan(beta=BETA, comparator_vrms=COMPARATOR_NOISE_VRMS, command=None):
         "k3": float(design.k3),
         "ratios": {"k1": _fraction(design.k1), "k2": _fraction(design.k2), "k3": _fraction(design.k3)},
         "figures": _figures_record(caps, figures),
-        "conventional": {
-            "whole_units": False,
-            "k1": round(reference.k1, 6),
-            "k2": round(reference.k2, 6),
-            "k3": round(reference.k3, 6),
-            "capacitance_pf": {name: round(getattr(reference, name) * 1e12, 4)
-                               for name in ("cs1", "ci1", "cx2", "cr2", "ci2")},
-            "figures": _figures_record(reference, reference_figures),
-        },
+        "conventional": _reference_record(reference, reference_figures),
     }
+
+
+def _reference_record(caps, figures):
+    return {
+        "whole_units": False,
+        "k1": round(caps.k1, 6),
+        "k2": round(caps.k2, 6),
+        "k3": round(caps.k3, 6),
+        "capacitance_pf": {name: round(getattr(caps, name) * 1e12, 4)
+                           for name in ("cs1", "ci1", "cx2", "cr2", "ci2")},
+        "figures": _figures_record(caps, figures),
+    }
+
+
+def sized_reference(beta=BETA, comparator_vrms=COMPARATOR_NOISE_VRMS):
+    """Record of the noise-sized single-factor reference, kept out of the capacitor document."""
+    caps = noise_sized(conventional(comparator_vrms), comparator_vrms)
+    return _reference_record(caps, evaluate(caps, beta, comparator_vrms))
 
 
 def differences(expected, found, path=""):
@@ -646,26 +681,42 @@ def differences(expected, found, path=""):
     return [f"{path} is {found!r}, expected {expected!r}"]
 
 
-def describe(document):
-    chosen, reference = document["figures"], document["conventional"]["figures"]
+def _saving(chosen, reference):
+    change = 100 * (chosen / reference - 1)
+    return f"{abs(change):.0f}% {'less' if change < 0 else 'more'}"
+
+
+def describe(document, sized=None):
+    """Table of the chosen design beside the conventional reference and, if given, the noise-sized one."""
     int1, int2 = document["int1"], document["int2"]
-    conv = document["conventional"]
-    rows = [
-        ("k1", f"{document['k1']:.4f} ({document['ratios']['k1']})", f"{conv['k1']:.4f}"),
-        ("k2", f"{document['k2']:.4f} ({document['ratios']['k2']})", f"{conv['k2']:.4f}"),
-        ("k3", f"{document['k3']:.4f} ({document['ratios']['k3']})", f"{conv['k3']:.4f}"),
-        ("peak x1 (Vref)", f"{chosen['x1_peak_vref']:.4f}", f"{reference['x1_peak_vref']:.4f}"),
-        ("peak x2 (Vref)", f"{chosen['x2_peak_vref']:.4f}", f"{reference['x2_peak_vref']:.4f}"),
-        ("mean swing (Vref)", f"{chosen['mean_swing_vref']:.4f}", f"{reference['mean_swing_vref']:.4f}"),
-        ("SNR at -5 dBFS (dB)", f"{chosen['snr_m5_db']:.2f}", f"{reference['snr_m5_db']:.2f}"),
-        ("SNR, noisy run (dB)", f"{chosen['snr_m5_simulated_db']:.2f}", f"{reference['snr_m5_simulated_db']:.2f}"),
-        ("comparator noise in band (uVrms)", f"{chosen['comparator_noise']['in_band_uvrms']:.2f}",
-         f"{reference['comparator_noise']['in_band_uvrms']:.2f}"),
-        ("SNR lost to comparator noise (dB)", f"{chosen['comparator_noise']['snr_cost_db']:.2f}",
-         f"{reference['comparator_noise']['snr_cost_db']:.2f}"),
-        ("total capacitance, both halves (pF)", f"{chosen['total_capacitance_pf']:.3f}", f"{reference['total_capacitance_pf']:.3f}"),
-        ("objective", f"{chosen['objective']:.4f}", f"{reference['objective']:.4f}"),
+    chosen = document["figures"]
+    references = [document["conventional"]] + ([sized] if sized else [])
+    unit_pf = {"cs1": (int1["cs"], int1["unit"]), "ci1": (int1["ci"], int1["unit"]), "cx2": (int2["cx"], int2["unit"]),
+               "cr2": (int2["cr"], int2["unit"]), "ci2": (int2["ci"], int2["unit"])}
+
+    def row(name, mine, pick, form):
+        return (name, mine, [form.format(pick(reference)) for reference in references])
+
+    rows = [row(name, f"{document[name]:.4f} ({document['ratios'][name]})", lambda r, n=name: r[n], "{:.4f}")
+            for name in ("k1", "k2", "k3")]
+    rows += [row(f"{name.capitalize()} (pF)", f"{count * unit['capacitance_ff'] / 1000:.3f} ({count} units)",
+                 lambda r, n=name: r["capacitance_pf"][n], "{:.3f}")
+             for name, (count, unit) in unit_pf.items()]
+    figure_rows = [
+        ("peak x1 (Vref)", lambda f: f["x1_peak_vref"], "{:.4f}"),
+        ("peak x2 (Vref)", lambda f: f["x2_peak_vref"], "{:.4f}"),
+        ("mean swing (Vref)", lambda f: f["mean_swing_vref"], "{:.4f}"),
+        ("SNR at -5 dBFS (dB)", lambda f: f["snr_m5_db"], "{:.2f}"),
+        ("SNR, noisy run (dB)", lambda f: f["snr_m5_simulated_db"], "{:.2f}"),
+        ("comparator noise in band (uVrms)", lambda f: f["comparator_noise"]["in_band_uvrms"], "{:.2f}"),
+        ("SNR lost to comparator noise (dB)", lambda f: f["comparator_noise"]["snr_cost_db"], "{:.2f}"),
+        ("total capacitance, both halves (pF)", lambda f: f["total_capacitance_pf"], "{:.3f}"),
+        ("objective", lambda f: f["objective"], "{:.4f}"),
     ]
+    rows += [row(name, form.format(pick(chosen)), lambda r, p=pick: p(r["figures"]), form)
+             for name, pick, form in figure_rows]
+
+    titles = ["conventional", "noise-sized"][:len(references)]
     lines = [
         f"beta {document['beta']}, SNR floor {document['snr_floor_db']} dB at {document['temperature_c']} C, "
         f"swing limit {document['swing_limit_vref']} Vref",
@@ -677,10 +728,21 @@ def describe(document):
         + ", ".join(f"{name} {value:.2f}" for name, value in chosen["kt_noise_uvrms"].items()) + " uVrms",
         f"comparator noise {1e3 * chosen['comparator_noise']['input_vrms']:g} mVrms differential at x2, "
         f"{chosen['comparator_noise']['basis']}",
-        "",
-        f"{'':36}{'chosen':>16}{'conventional (unrounded)':>26}",
+        "conventional: one scale factor per integrator, Ci2 equal to Ci1 (thesis section 3.6.3)",
     ]
-    lines += [f"{name:36}{a:>16}{b:>26}" for name, a, b in rows]
+    if sized:
+        lines.append("noise-sized: the same scale factors, both integrators sized to the SNR floor "
+                     "with the least total capacitance")
+    lines += ["references are not rounded to whole units", "",
+              f"{'':36}{'chosen':>24}" + "".join(f"{title:>16}" for title in titles)]
+    lines += [f"{name:36}{mine:>24}" + "".join(f"{value:>16}" for value in others) for name, mine, others in rows]
+
+    lines.append("")
+    for title, reference in zip(titles, references):
+        lines.append(f"chosen against {title}: "
+                     f"{_saving(chosen['total_capacitance_pf'], reference['figures']['total_capacitance_pf'])} "
+                     f"capacitance, {_saving(chosen['mean_swing_vref'], reference['figures']['mean_swing_vref'])} "
+                     "mean swing")
     return "\n".join(lines)
 
 
@@ -733,7 +795,12 @@ def main(argv=None):
     except ScalingError as error:
         print(f"{COMMAND}: {error}", file=sys.stderr)
         return 1
-    print(describe(document))
+    try:
+        sized = sized_reference(options.beta, options.comparator_noise)
+    except ScalingError as error:
+        print(f"{COMMAND}: {error}", file=sys.stderr)
+        return 1
+    print(describe(document, sized))
     print(f"\nCPU time {time.process_time() - start:.1f} s")
 
     if options.write:

@@ -60,8 +60,9 @@ def analyse(sequence, full_scale=1.0, full_scale_volts=0.5, tone_bin=TONE_BIN,
         raise SpectrumError(f"tone bin {tone_bin} is not inside the band of bins 1 to {band_bins}")
     power = power_spectrum(sequence, points)
 
-    # tone where it belongs
-    search = power.copy()
+    # Tone where it belongs. The search stays in the band, because a modulator's shaped noise near fs/2
+    # rises above a small tone.
+    search = power[: band_bins + 1].copy()
     search[:DC_BINS] = 0.0
     peak = int(np.argmax(search))
     if search[peak] == 0.0:
@@ -94,4 +95,45 @@ def analyse(sequence, full_scale=1.0, full_scale_volts=0.5, tone_bin=TONE_BIN,
         distortion_power=distortion_power,
         signal_dbfs=10 * np.log10(signal_power / (full_scale**2 / 2)),
         noise_vrms=float(np.sqrt(noise_power) / full_scale * full_scale_volts),
+    )
+
+
+def dynamic_range(levels_dbfs, snr_db):
+    """Dynamic range (dB) from an SNR sweep over input level in the region where noise does not depend on level.
+
+    There SNR = level + DR, so we fit a line of unit slope to the points and read the level at which it
+    extrapolates to 0 dB SNR. The span from that level up to full scale is the dynamic range.
+    """
+    try:
+        levels = np.asarray(levels_dbfs, dtype=float)
+        snr = np.asarray(snr_db, dtype=float)
+    except (TypeError, ValueError):
+        raise SpectrumError("the sweep is not numeric") from None
+    if levels.ndim != 1 or levels.shape != snr.shape:
+        raise SpectrumError("the sweep needs one SNR for each level")
+    if levels.size < 2:
+        raise SpectrumError(f"the sweep has {levels.size} points, at least 2 are needed")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(snr))):
+        raise SpectrumError("the sweep contains NaN or infinite values")
+    if np.any(levels > 0):
+        raise SpectrumError("a sweep level lies above full scale")
+    return float(np.mean(snr - levels))
+
+
+def average(spectra, full_scale=1.0, full_scale_volts=0.5):
+    """One spectrum from several records of the same tone: signal, noise and distortion power averaged."""
+    spectra = list(spectra)
+    if not spectra:
+        raise SpectrumError("there is no record to average")
+    signal = float(np.mean([item.signal_power for item in spectra]))
+    noise = float(np.mean([item.noise_power for item in spectra]))
+    distortion = float(np.mean([item.distortion_power for item in spectra]))
+    return Spectrum(
+        snr_db=10 * np.log10(signal / noise),
+        sndr_db=10 * np.log10(signal / (noise + distortion)),
+        signal_power=signal,
+        noise_power=noise,
+        distortion_power=distortion,
+        signal_dbfs=10 * np.log10(signal / (full_scale**2 / 2)),
+        noise_vrms=float(np.sqrt(noise) / full_scale * full_scale_volts),
     )

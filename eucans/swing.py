@@ -1,10 +1,13 @@
 """Swing bench: the whole core at 0.75 of full scale for 200 cycles, on transistors."""
 
+import argparse
+import os
 import sys
 
-from . import measure, spicerun
+from . import loops, measure, model, spicerun
 
 REFERENCE = 0.5
+LEVEL = 0.75
 CYCLES = 200
 EXPECTED_ONES = 175
 
@@ -19,13 +22,39 @@ def figures(waves):
     return values
 
 
-def main():
+def agreement(transistor_peak, header, netlist, folder, kelvin, simulator="verilator"):
+    """The model's settled peak of x1 at the swing stimulus, against the transistors' (in Vref).
+
+    The model takes its parameters from its own block benches at this corner and runs without noise,
+    because the transistor transient has none, and both start from reset with the first decision at 1.
+    """
+    if not transistor_peak > 0:
+        raise model.ModelError(f"the transistors' x1 peak of {transistor_peak} Vref can't be compared")
+    parameters = model.parameters(model.block_figures(header, netlist, folder, kelvin))
+    simulator = model.Simulator(folder / "model", parameters, noise_scale=0.0, simulator=simulator)
+    x1, x2, ones = model.settled_peak(simulator, level=LEVEL, cycles=CYCLES)
+    return {"model_x1_peak_vref": x1, "model_x2_peak_vref": x2, "model_ones": ones,
+            "model_error_pct": 100 * abs(x1 - transistor_peak) / transistor_peak}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m eucans.swing")
+    parser.add_argument("--transistor-peak", type=float,
+                        help="compare the model with this recorded x1_peak_vref in place of a transistor run")
+    args = parser.parse_args(argv)
     try:
         header, netlist, folder = spicerun.signoff_paths()
-        body = spicerun.deck_body(spicerun.ROOT / "benches" / "swing.sp", skip=spicerun.subcircuits(netlist.read_text()))
-        spicerun.run("swing", body, folder, header, netlist, minutes=85)
-        values = figures(measure.read_waves(folder / "wave.txt"))
-    except (spicerun.SimulationError, measure.MeasureError) as error:
+        kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+        if args.transistor_peak is None:
+            body = spicerun.deck_body(spicerun.ROOT / "benches" / "swing.sp", skip=spicerun.subcircuits(netlist.read_text()))
+            spicerun.run("swing", body, folder, header, netlist, minutes=85)
+            values = figures(measure.read_waves(folder / "wave.txt"))
+            values.update(agreement(values["x1_peak_vref"], header, netlist, folder, kelvin))
+        else:
+            values = {"recorded_x1_peak_vref": args.transistor_peak}
+            values.update(agreement(args.transistor_peak, header, netlist, folder, kelvin))
+    except (spicerun.SimulationError, measure.MeasureError, loops.NetlistError, model.ModelError, KeyError,
+            ValueError) as error:
         print(f"swing failed: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():

@@ -67,25 +67,6 @@ proc up_stack {x y} {
     square m5 $x $y 0.4
 }
 
-# One generator MOS with its ring, lower left of the ring's centre line at x y
-proc mos {name type finger length fingers x y} {
-    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    magic::gencell sg13g2::sg13_lv_$type $name w $finger l $length nf $fingers guard 1 \
-        topc 1 botc 1 viasrc 0 viadrn 0 viagate 100 doports 0
-
-    set pitch [expr {$length + 0.38}]
-    set strips {}
-    for {set k 0} {$k <= $fingers} {incr k} {
-        lappend strips [expr {$x + 0.51 + $k * $pitch}]
-    }
-    set gates {}
-    for {set k 0} {$k < $fingers} {incr k} {
-        lappend gates [expr {$x + 0.51 + ($k + 0.5) * $pitch}]
-    }
-    return [dict create x1 [expr {$x + 1.02 + $fingers * $pitch}] y1 [expr {$y + 1.18 + $finger}] \
-        strips $strips gates $gates middle [expr {$y + 0.59 + $finger / 2.0}] gate_bottom [expr {$y + 0.37}]]
-}
-
 # Devices of one row item: even strips are the shared source, odd strips the drains in the item's order
 proc item {names x top} {
     lassign $::device([lindex $names 0]) type width length fingers drain gate source body

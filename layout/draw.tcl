@@ -115,3 +115,41 @@ proc mim {name side x y top_net bottom_net} {
     feed $top_net $tx [expr {$y - 1.4}]
     return $size
 }
+
+# One generator MOS with its ring, lower left of the ring's centre line at x y
+proc mos {name type finger length fingers x y {vias 0} {gate_vias 100}} {
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    magic::gencell sg13g2::sg13_lv_$type $name w $finger l $length nf $fingers guard 1 \
+        topc 1 botc 1 viasrc $vias viadrn $vias viagate $gate_vias doports 0
+
+    set pitch [expr {$length + 0.38}]
+    set below 0.59
+    set above 0.59
+    set strips {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend strips [expr {$x + 0.51 + $k * $pitch}]
+    }
+    set gates {}
+    for {set k 0} {$k < $fingers} {incr k} {
+        lappend gates [expr {$x + 0.51 + ($k + 0.5) * $pitch}]
+    }
+    set y1 [expr {$y + $below + $finger + $above}]
+
+    # Short gate pads on the unused top row need more Metal2 area
+    if {$length < 0.42 && $gate_vias} {
+        for {set k 0} {$k < $fingers} {incr k} {
+            set gate [expr {$x + 0.51 + ($k + 0.5) * $pitch}]
+            rect m2 [expr {$gate - 0.105}] [expr {$y1 - 0.515}] [expr {$gate + 0.105}] [expr {$y1 + 0.2}]
+        }
+    }
+
+    # Narrow fingers take their via near the top, clear of the gate line
+    set middle [expr {$y + $below + ($finger < 1.0 ? $finger - 0.17 : $finger / 2.0)}]
+    return [dict create x0 $x x1 [expr {$x + 1.02 + $fingers * $pitch}] y0 $y y1 $y1 \
+        strips $strips gates $gates middle $middle \
+        gate_bottom [expr {$y + 0.37}] gate_top [expr {$y1 - 0.37}]]
+}
+
+proc height {finger} {
+    return [expr {$finger + 1.18}]
+}

@@ -171,7 +171,80 @@ def test_written_file_keeps_the_unit_rules():
 
 def test_written_file_matches_a_fresh_run(capsys):
     assert scaling.main(["--check", str(CAPACITORS_JSON)]) == 0
-    assert "matches a fresh run" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "matches a fresh run" in out
+    assert "chosen against conventional:" in out and "chosen against noise-sized:" in out
+
+
+# noise-sized single-factor reference
+
+@pytest.fixture(scope="module")
+def references():
+    reference = scaling.conventional()
+    return reference, scaling.noise_sized(reference)
+
+
+def test_noise_sized_reference_in_closed_form(references):
+    # With k3 = 2 k1 k2 the NTF denominator is 1, so Cs1 reaches the band as 1/OSR, Cx2 as
+    # b/k1^2 and Cr2 as 4 b, with b the band integral of |1 - 1/z|^2
+    reference, sized = references
+    k1, k2, k3 = reference.k1, reference.k2, reference.k3
+    kt = 4 * 1.380649e-23 * 343.15 / 0.5**2
+    first = kt / (k1 * scaling.OSR)
+    second = kt * band_integral(1) * (1 / (k1**2 * k2) + 4 / k3)
+    loop = scaling.loop_noise(scaling.comparator_spread(1e-3, k1, k2))[0]
+    budget = 10 ** (-5 / 10) / 2 / 10 ** 8.3 - loop
+    scale = (math.sqrt(first * (1 + k1)) + math.sqrt(second * (1 + k2 + k3))) / budget
+    assert sized.ci1 == pytest.approx(math.sqrt(first / (1 + k1)) * scale, rel=1e-6)
+    assert sized.ci2 == pytest.approx(math.sqrt(second / (1 + k2 + k3)) * scale, rel=1e-6)
+
+    # figures of this tool's own floor and loop
+    assert (sized.k1, sized.k2, sized.k3) == pytest.approx((k1, k2, k3), rel=1e-12)
+    assert sized.ci1 == pytest.approx(13.28e-12, rel=0.005)
+    assert sized.ci2 == pytest.approx(0.775e-12, rel=0.005)
+    assert sized.total_pf == pytest.approx(32.75, rel=0.005)
+    assert reference.total_pf == pytest.approx(65.53, rel=0.005)
+
+
+def test_noise_sized_reference_sits_on_the_floor(references):
+    reference, sized = references
+    figures = scaling.evaluate(sized)
+    assert figures.snr_db == pytest.approx(scaling.SNR_FLOOR_DB, abs=0.005)
+    assert scaling.simulated_snr(sized) == pytest.approx(scaling.SNR_FLOOR_DB, abs=0.75)
+    assert figures.mean_swing == pytest.approx(scaling.evaluate(reference).mean_swing, abs=1e-12)
+
+
+def test_noise_sized_reference_has_the_least_capacitance(references):
+    # moving noise from one integrator to the other at the same floor costs capacitance either way
+    _, sized = references
+    noise = scaling.kt_noise(sized)
+    first, second = noise["cs1"], noise["cx2"] + noise["cr2"]
+    for factor in (0.99, 1.05):
+        ci1 = sized.ci1 * factor
+        ci2 = sized.ci2 * second / (first + second - first / factor)
+        assert ci2 > 0
+        moved = Capacitors.from_coefficients(sized.k1, sized.k2, ci1, ci2)
+        assert sum(scaling.kt_noise(moved).values()) == pytest.approx(first + second, rel=1e-9)
+        assert moved.total_pf > sized.total_pf + 0.01
+
+
+def test_noise_sized_reference_fails_without_budget(references):
+    reference, _ = references
+    with pytest.raises(scaling.ScalingError, match="break the SNR floor"):
+        scaling.noise_sized(reference, comparator_vrms=0.02)
+
+
+def test_table_shows_both_references():
+    document = json.loads(CAPACITORS_JSON.read_text())
+    sized = json.loads(json.dumps(document["conventional"]))
+    sized["figures"]["total_capacitance_pf"] = 30.0
+    sized["figures"]["mean_swing_vref"] = 0.25
+    table = scaling.describe(document, sized)
+    header = next(line for line in table.splitlines() if "chosen" in line and "noise-sized" in line)
+    assert header.index("conventional") < header.index("noise-sized")
+    assert "chosen against conventional: 44% less capacitance, 26% less mean swing" in table
+    assert "chosen against noise-sized: 21% more capacitance, 48% more mean swing" in table
+    assert "noise-sized" not in scaling.describe(document)
 
 
 def test_changed_file_is_caught():

@@ -77,3 +77,48 @@ def test_bad_records_fail(record, message):
 def test_sine_power_sums_to_half_square():
     power = spectrum.power_spectrum(sine())
     assert np.sum(power[54:61]) == pytest.approx(AMPLITUDE**2 / 2, rel=1e-9)
+
+
+def test_small_tone_is_found_under_shaped_noise_outside_the_band():
+    # a tone 60 dB below one near fs/2, as a modulator's shaped noise is at a low input level
+    record = 1e-3 * sine() + AMPLITUDE * np.sin(2 * np.pi * 30000 * SAMPLES / POINTS) + white_noise(4, 120.0)
+    result = analyse(record)
+    assert result.signal_dbfs == pytest.approx(-66.0, abs=0.1)
+
+
+def test_dynamic_range_of_a_unit_slope_sweep():
+    levels = np.array([-70.0, -60.0, -50.0, -40.0])
+    assert spectrum.dynamic_range(levels, levels + 85.0) == pytest.approx(85.0)
+    scatter = np.array([0.5, -0.5, 0.3, -0.3])
+    assert spectrum.dynamic_range(levels, levels + 85.0 + scatter) == pytest.approx(85.0)
+    assert spectrum.dynamic_range(levels[::-1], (levels + 80.0)[::-1]) == pytest.approx(80.0)
+
+
+@pytest.mark.parametrize("levels, snr, message", [
+    ([-60.0], [25.0], "at least 2"),
+    ([-60.0, -50.0], [25.0], "one SNR for each level"),
+    ([-60.0, np.nan], [25.0, 35.0], "NaN"),
+    ([-60.0, 3.0], [25.0, 88.0], "above full scale"),
+    (["low", "high"], [25.0, 35.0], "not numeric"),
+])
+def test_bad_sweeps_fail(levels, snr, message):
+    with pytest.raises(SpectrumError, match=message):
+        spectrum.dynamic_range(levels, snr)
+
+
+def spectrum_of(signal, noise, distortion=0.0):
+    return spectrum.Spectrum(snr_db=0.0, sndr_db=0.0, signal_power=signal, noise_power=noise,
+                             distortion_power=distortion, signal_dbfs=0.0, noise_vrms=0.0)
+
+
+def test_average_takes_the_mean_power_not_the_mean_decibels():
+    result = spectrum.average([spectrum_of(0.5, 1e-8), spectrum_of(0.5, 3e-8, 1e-8)])
+    assert result.snr_db == pytest.approx(10 * np.log10(0.5 / 2e-8))
+    assert result.sndr_db == pytest.approx(10 * np.log10(0.5 / 2.5e-8))
+    assert result.signal_dbfs == pytest.approx(0.0)
+    assert result.noise_vrms == pytest.approx(np.sqrt(2e-8) * 0.5)
+
+
+def test_average_of_nothing_fails():
+    with pytest.raises(SpectrumError, match="no record"):
+        spectrum.average([])

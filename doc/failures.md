@@ -208,3 +208,30 @@ deck took 107.7 s as extracted, 91.1 s without the wiring capacitors (a trial on
 with the fingers joined into one device each. `make extracted` now joins the fingers of each transistor
 (eucans/fingers.py, which keeps every capacitor as extracted), and the sign-off configurations simulate that
 netlist. In paired 24-cycle runs at tt the joined extraction took 1.22 times the CPU of the schematics.
+
+## Sign-off run over its time budget
+
+The whole CI run of the drawn-integrator landing took 78 minutes on 8 cores (4,680 s, clean clone), against
+the 60 minutes that the EUCANS architecture allows (Budgets). About 3,400 simulated clock cycles of the whole
+core make up nearly all of it: 8 self-test runs of 264 cycles (4 corners and 4 mismatch samples), 4 swing runs
+of 204, the transfer run of 300, and the start-up runs with the planted fault. A 24-cycle supply run at tt,
+alone on the machine, took 265 s (11.0 s a cycle, extracted integrator 1 and bias block), and with 8 runs
+at once each run is slower again. The ngspice accounting of a 6-cycle copy showed 80% of the time in device
+evaluation, 3,973 accepted and 1,195 rejected time points and 17,068 Newton iterations.
+
+Attempts at the budget, each measured:
+
+| Attempt | Figure | Run |
+|---|---|---|
+| Clock generator on RC delays and a smaller switch decoder (74 to 50 and 124 to 84 transistors) | -28% CPU | paired 10-cycle supply runs at tt, schematic |
+| Fingers of the extracted transistors joined into one device each | -27% CPU against the raw extraction | paired 8-cycle supply runs at tt |
+| Looser truncation-error tolerance (trtol 20, 40, 60 and 100 in place of 7) | -18%, -30%, -35% and -48% Newton iterations over 24 cycles; integrator outputs within 6, 22, 10 and 162 uV of the trtol 7 run and the same decisions; but the start-up run at tt stopped with "timestep too small" at trtol 20, 40 and 60, and at ss_hot at 60, as did the self-test at ss_hot and ff_cold at 60 | copies of the supply deck at tt (extracted), and `signoff sim` of the start-up and self-test benches with the option changed in a copy of the configuration |
+| Unit capacitors of each array side joined into one device in a copy | -2% CPU | 6-cycle supply copy at tt |
+
+So the shared setting keeps trtol at its default, the one with which every whole-circuit run of the last
+sign-off run went through. The stopped start-up deck at trtol 60 fails at the same instant (13.67 us, 2.6 ns
+after a falling clock edge, while the clock generator's RC delay nodes are mid-swing) whatever the maximum
+step; neither ideal resistors in the clock generator and bias block nor ideal capacitors in the clock
+generator's delays (copies used only for this search) took the failure away, so the trigger is still
+inside the transistor models. The run order now starts the 300-cycle transfer run first, so that it no
+longer starts after the 8 self-test runs. The CI time stays open in signoff/pending.

@@ -1,0 +1,280 @@
+# EUCANS datasheet (draft)
+
+EUCANS is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator for a
+wearable biopotential chip. It is built in IHP SG13G2 on the 1.2 V sg13_lv devices. It samples at
+1.024 MHz with an oversampling ratio of 128, so the signal band is 4 kHz, and it takes a 0.5 V
+differential reference from outside, so a full-scale input is 0.5 V peak differential. The output is the
+raw one-bit stream on DOUT. A decimation filter is not part of the IP.
+
+The design target is an SNR of 78 dB in 4 kHz at -5 dBFS. The interstage coefficients and capacitors come
+from a multicriteria scaling tool, which minimises mean integrator swing plus a weight times the total
+capacitance under an SNR floor that counts each capacitor's kT/C noise through its own transfer function.
+A built-in self-test lets a production tester check the whole loop with one pin (TM) and read the result on
+PASS and DONE.
+
+## Block diagram
+
+The IP top is eucans_core with the self-test sequencer bist_seq beside it.
+
+```
+ VINP/VINN --> INT1 --x1--> INT2 --x2--> COMP --D--> DOUT ----------+
+ (test mode:    ^  ^ OTA1    ^  OTA2      ^ StrongARM + SR latch     |
+  1/4 of Cs1    |  +---------+------------+---- D (1-bit DAC, both)  |
+  takes +-Vref) |            |                                       v
+ CLK --> CLKGEN (ph1, ph1d, ph2, ph2d) --> SWDEC --> switch controls |
+ IBIAS --> BIAS (cascode mirrors, VCMI = VCM/2)                      |
+ TM, RSTN --> BIST_SEQ --> TE, TP, RST (to SWDEC), PASS, DONE <------+
+```
+
+Both integrators are delaying. In units of Vref, with u the input and v = +1 or -1 the decision,
+
+    x1[n+1] = x1[n] + k1 (u[n] - v[n])
+    x2[n+1] = x2[n] + k2 x1[n] - k3 v[n]        v[n] = sign(x2[n])
+
+With k3 = 2 k1 k2 the noise transfer function is (1 - 1/z)^2 and the signal transfer function a pure delay.
+The chosen design has k1 = 1/7, k2 = 1/5 and k3 = 2/35. Integrator 1 uses one sampling capacitor Cs1 for
+the input and the DAC, so its two coefficients are equal by construction.
+
+| Block | Contents |
+|---|---|
+| int1 | OTA1 (folded cascode, PMOS input, switched-capacitor CMFB), Cs1 = 8 and Ci1 = 56 units of 250 fF a side, transmission-gate switches, drawn in Magic |
+| int2 | OTA2 (same topology), Cx2 = 7, Cr2 = 2 and Ci2 = 35 units of 50 fF a side |
+| comparator | StrongARM with an NMOS input and a NAND SR latch, no static current |
+| clkgen | cross-coupled NAND non-overlapping phases, RC delays for the delayed phases |
+| swdec | switch decoder, latches TE and TP while ph2 is high |
+| bias | cascode current mirrors from IBIAS, one branch per OTA, and VCMI from a kit-resistor divider on VCM, drawn in Magic |
+| bist_seq | self-test sequencer (SystemVerilog) |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.2 V analog and logic supply |
+| VSS | supply | ground |
+| VINP, VINN | analog input | differential input, common mode at VCM, full scale 0.5 V peak differential |
+| VREFP, VREFN | analog input | reference, VCM + 0.25 V and VCM - 0.25 V |
+| VCM | analog input | 0.6 V common mode, also the OTA output common mode |
+| IBIAS | analog input | 5 uA bias current into the pin |
+| CLK | digital input | 1.024 MHz sampling clock, high in phase 1 |
+| RSTN | digital input | active-low reset, holds both integrators in reset while low |
+| TM | digital input | test mode, starts the self-test when raised |
+| DOUT | digital output | one-bit modulator output, 1 for a positive decision |
+| PASS | digital output | self-test result, valid while DONE is high |
+| DONE | digital output | the self-test has finished |
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply VDD | 1.08 to 1.32 V |
+| Temperature | -10 to 70 C |
+| Clock | 1.024 MHz, OSR 128 |
+| VCM | 0.6 V |
+| VREFP - VREFN | 0.5 V |
+| IBIAS | 5 uA from a current source with a finite output resistance |
+| DOUT load | 0.5 pF in the testbenches |
+
+The testbenches drive VCM, VREFP and VREFN through 50 ohm, the input through 1 kohm per pin and CLK with
+1 ns edges through 50 ohm. Offsets are not trimmed.
+
+The sign-off corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, -10 C) and ff_cold
+(1.32 V, -10 C), each with the kit's matching passive corner. The crossings that the ranges also allow
+(slow devices cold at low supply with the largest passives, fast devices hot at low supply with the
+smallest, and slow and fast devices hot with the other passive corner) were run once outside CI, and every
+row was met there (Crossings, Results).
+
+## Clocking
+
+CLK high is phase 1 and CLK low is phase 2. The clock generator makes ph1 and ph2 with a non-overlap of 2
+to 12 ns over corners, and the delayed phases ph1d and ph2d, which lag by 1 to 5 ns so that the top-plate
+switches open before the bottom-plate switches. In the whole core, 9-cycle runs at each sign-off corner
+gave 3.97 to 7.33 ns of non-overlap and 1.45 to 2.72 ns of delayed-phase lag (Design failures, Whole-circuit
+CPU time: clock generator and switch decoder).
+
+The comparator decides on the rising edge of ph1, while x2 holds, and its SR latch keeps D through phase 2,
+where both DACs use it. DOUT is valid from 50 ns after CLK rises until the next rising edge, and should be
+sampled on the falling edge of CLK, as bist_seq does. In the core runs DOUT settled 14 ns after CLK rose.
+
+## Reset
+
+While RSTN is low, RST holds both integrators in reset, power-up included. Reset shorts each OTA's outputs
+together and its inputs together, ties both outputs to VCM and each CMFB control node to its bias, and the
+top-plate switches keep the OTA inputs at VCMI, so each integrating capacitor keeps VCM - VCMI and no OTA
+leaves its input range. RST also presets the comparator's SR latch to D = 1, so that the first decision is
+defined. RST is released in phase 1, re-timed by ph1 inside eucans_core.
+
+Reset must last at least 4 clock cycles. At its release VCMI must be within 10 mV of 0.3 V and both OTA
+output common modes within 20 mV of VCM, and the self-test and swing testbenches print these levels at
+every release.
+
+## Self-test
+
+In test mode, group A of the sampling array of integrator 1 (2 of the 8 units a side, exactly Cs1/4)
+samples VREFP or VREFN during phase 1 while group B samples VCM, and the DAC still uses the whole array.
+The input is then +Vref/4 or -Vref/4, for which an ideal loop gives 80 and 48 ones in 128 cycles from a
+reset state. TE selects test mode and TP the polarity (high for +Vref/4). The switch decoder latches both
+while ph2 is high, so a change never reaches a bottom plate while ph1d is high.
+
+Raising TM starts the sequence below. Every output of bist_seq changes after a falling edge of CLK, which
+leaves most of phase 2 before the next ph1d, and DOUT is sampled on the same falling edge.
+
+| Step | Cycles | TE | TP | RST | Counted |
+|---|---|---|---|---|---|
+| reset | 4 | 1 | 1 | 1 | no |
+| count at +Vref/4 | 128 | 1 | 1 | 0 | ones of DOUT, pass window 77 to 83 |
+| reset | 4 | 1 | 0 | 1 | no |
+| count at -Vref/4 | 128 | 1 | 0 | 0 | ones of DOUT, pass window 45 to 51 |
+| finished | until TM falls | 0 | 0 | 0 | DONE high, PASS high if both counts were in their windows |
+
+The reset and count steps take 264 cycles (about 258 us) in all. While TM is low the sequencer keeps TE,
+TP, PASS and DONE low and leaves RST to RSTN.
+
+## Capacitor scaling
+
+The scaling tool (`python3 -m eucans.scaling`) works on the ideal difference equations of the loop with
+computed noise. Its SNR floor is 83 dB at -5 dBFS and 70 C, counting the quantisation noise of its own
+loop simulation (10.3 uV), each capacitor's kT/C through its own transfer function and a comparator noise
+of 1 mV, which is an estimate until it is measured. The peak swing of each integrator must stay under
+0.5 Vref at a 0.75 full-scale DC input over 200 cycles, over both first decisions and small residues and
+offsets. That bound leaves 0.1 Vref under the 0.6 Vref row for gain, settling and offset errors on
+transistors.
+
+The chosen design is compared with two references that use one scale factor per integrator, as in the
+reference thesis (E. Collard-Fréchette, "Optimisation of the dynamic range of sigma-delta analog-to-digital
+converters", M.Eng. thesis, in French, École de technologie supérieure, 2012, section 3.6.3). Both put each
+integrator's worst peak on the 0.5 Vref limit. The conventional reference gives integrator 2 the
+integrating capacitor of integrator 1 and sizes integrator 1 for the whole noise budget. The noise-sized
+reference keeps the same coefficients and shares the budget between the two integrators so that the total
+capacitance is least at the floor, which is what a designer using single factors would also do. Neither
+reference is rounded to whole units.
+
+| | Chosen | Conventional | Noise-sized |
+|---|---|---|---|
+| k1, k2, k3 | 1/7, 1/5, 2/35 | 0.1450, 0.3971, 0.1152 | 0.1450, 0.3971, 0.1152 |
+| Cs1, Ci1 (pF) | 2.001, 14.007 | 1.788, 12.329 | 1.926, 13.280 |
+| Cx2, Cr2, Ci2 (pF) | 0.350, 0.100, 1.750 | 4.896, 1.420, 12.329 | 0.308, 0.089, 0.775 |
+| peak x1, x2 (Vref) | 0.493, 0.245 | 0.500, 0.500 | 0.500, 0.500 |
+| mean swing (Vref) | 0.369 | 0.500 | 0.500 |
+| SNR at -5 dBFS, 70 C (dB) | 83.06 | 82.99 | 83.00 |
+| total capacitance, both halves (pF) | 36.4 | 65.5 | 32.8 |
+
+Against the conventional reference the chosen design has 44% less capacitance and 26% less mean swing.
+Most of that capacitance comes from the oversized integrator 2 of the reference, and integrator 1 of the
+chosen design is 13% larger. Against the noise-sized reference the chosen design has 11% more capacitance
+(3.7 pF) and the same 26% less mean swing, so the gain of the technique here is in swing, bought with a
+little capacitance. The figures are from one run of `python3 -m eucans.scaling` (ideal loop, computed
+noise, 25 s of CPU), which prints the three designs side by side.
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the input-referred
+noise is an estimate, not a measurement. The noise bench runs .noise on integrator 1 held in its phase-2
+configuration and reads OTA1's own input-referred density. It takes the part in the band of 15.6 Hz to
+4 kHz and the white density folded by the noise bandwidth over OSR, and adds kT/C computed from the
+capacitors in the netlist and the corner temperature, and the comparator's share as the scaling tool refers
+it to the input. The terms add as a root sum of squares.
+
+| Term at ss_hot (uVrms) | First cut | Resized OTA1 |
+|---|---|---|
+| OTA1 in band | 14.6 | 7.8 |
+| OTA1 folded white noise | 9.5 | 8.0 |
+| OTA1 total | 17.5 | 11.1 |
+| kT/C of Cs1 | 8.2 | 8.2 |
+| kT/C of Cx2 | 1.9 | 1.9 |
+| kT/C of Cr2 | 1.0 | 1.0 |
+| comparator | 3.1 | 3.1 |
+| estimate | 19.7 | 14.3 |
+
+The first-cut column is the first cut of OTA1 at ss_hot on the schematic, counted with every term. The
+sign-off run of the first landing printed 19.3 uV there, because its bench then counted kT/C of Cs1 alone. The
+resized column is from the noise bench at ss_hot on the schematic after OTA1 was resized. Its kT/C and
+comparator terms do not depend on the OTA, and its total is the one recorded. The same bench gave 15.2 uV
+with slow devices and the smallest passives, and 14.0 uV at ss_hot on the extracted integrator 1 when run
+by hand (Design failures, OTA1 headroom at 1.08 V and the whole noise count).
+
+On the extracted integrator 1, `make crossings` gave 12.27 uV (ss_cold_lowv), 15.29 uV (ff_hot_lowv),
+14.82 uV (ss_bcs_hot) and 14.44 uV (ff_wcs_hot) against the 20 uV row and the 17 uV design target. At
+-5 dBFS (199 mVrms) an estimate of 14.3 uV with 10.3 uV of quantisation noise gives an SNR near 81 dB.
+
+## Specification rows
+
+The figure of every row will come from the final sign-off run (`signoff run signoff/eucans.toml` and
+`signoff run signoff/int1.toml`), which fills this table. For now the transistor rows hold the figures of the
+sign-off run of the first landing, whose transistor runs were on the schematic before integrator 1 was
+drawn, and the rows of the model and the logic have not run. The margin is taken at the worst corner.
+
+| Row | Limit | Figure | Worst corner | Margin | Source |
+|---|---|---|---|---|---|
+| snr | at least 78 dB | not yet run | | | model |
+| dr | at least 81 dB | not yet run | | | model |
+| dr_stretch | at least 83 dB (stretch) | not yet run | | | model |
+| snr_m2p5_stretch | at least 80 dB (stretch) | not yet run | | | model |
+| noise | at most 20 uVrms | 19.3 uVrms | ss_hot | 0.7 uVrms | noise bench, ss_hot only, schematic, first landing (counts kT/C of Cs1 alone) |
+| swing1 | at most 0.6 Vref | 0.506 Vref | ff_cold | 0.094 Vref | swing bench, every corner, schematic, first landing |
+| swing2 | at most 0.6 Vref | 0.268 Vref | ff_cold | 0.332 Vref | swing bench, every corner, schematic, first landing |
+| function | at most 3 counts | 1 count (174 ones of 175) | every corner alike | 2 counts | swing bench, every corner, schematic, first landing |
+| agreement | at most 10% | not yet run | | | swing bench with the model |
+| selftest_pos | 77 to 83 | 79 | ss_cold | 2 counts | selftest bench, schematic, first landing; ss_hot and ff_cold stopped early |
+| selftest_neg | 45 to 51 | 48 | tt and ss_cold alike | 3 counts | selftest bench, schematic, first landing; ss_hot and ff_cold stopped early |
+| selftest_pos_mismatch | 77 to 83 | 79 | sample 4 of 4 | 2 counts | selftest bench, tt, 4 fixed-seed samples, schematic, first landing |
+| selftest_neg_mismatch | 45 to 51 | 48 | every sample alike | 3 counts | selftest bench, tt, 4 fixed-seed samples, schematic, first landing |
+| transfer | at most 3 counts | 0 | tt only | 3 counts | transfer bench, tt, schematic, first landing |
+| ota1_gain | at least 60 dB | 75.2 dB | ss_hot | 15.2 dB | ota1 bench, every corner, schematic, first landing (the row asks for extracted) |
+| ota1_gain, drawn block | at least 60 dB | 73.4 dB | ss_hot | 13.4 dB | ota1 bench of signoff/int1.toml, every corner, extracted integrator 1 and bias block |
+| supply | at most 250 uA | 91.2 uA | tt only | 158.8 uA | supply bench, tt, schematic, first landing |
+| stability_ota1 | at least 60 deg | 80.1 deg | ff_cold | 20.1 deg | stability bench, every corner, schematic, first landing |
+| stability_ota2 | at least 60 deg | 76.9 deg | ff_cold | 16.9 deg | stability bench, every corner, schematic, first landing |
+| stability_cmfb1 | at least 45 deg | 84.5 deg | ff_cold | 39.5 deg | stability bench, every corner, schematic, first landing |
+| stability_cmfb2 | at least 45 deg | 84.7 deg | ss_cold | 39.7 deg | stability bench, every corner, schematic, first landing |
+| startup | at most 30 mV | 4.7 mV | tt | 25.3 mV | startup bench, schematic, first landing; ff_cold stopped early |
+| logic_bench | 0 failures | not yet run | | | seqbench |
+| logic_reset | 0 unknown outputs | not yet run | | | seqbench |
+| flow_violations | 0 | not yet run | | | flow |
+| slack_slow | at least 0 ns | not yet run | | | flow |
+| slack_fast | at least 0 ns | not yet run | | | flow |
+
+The drawn-block gain row is from the whole run of signoff/int1.toml recorded in Design failures (Drawn
+bias block), at 82.0, 73.4, 80.1 and 83.8 dB for tt, ss_hot, ss_cold and ff_cold.
+
+## Curves
+
+![Integrator outputs at 0.75 FS, tt](swing_tt.png)
+
+The integrator outputs at a DC input of 0.75 of full scale after reset, from one run of the swing bench
+at tt (1.2 V, 27 C) with integrator 1 and the bias block extracted and every other block on its schematic
+(`signoff sim signoff/eucans.toml swing --corner tt`). The dots are the settled samples just before ph1
+and ph2 fall, which the swing rows take. The line is the whole waveform, whose spikes at the start of
+phase 2 come from the bottom plates stepping from the input to the DAC level before the output settles. The run printed settled peaks of 0.469 Vref on x1 and 0.211 Vref on
+x2, waveform peaks of 0.698 and 0.241 Vref, 174 ones in 200 cycles, and VCMI and the worst output common
+mode within 0.7 and 1.7 mV at reset release. It took 2,616 s of CPU on one thread for 204 cycles. The plot
+is made by `python3 -m eucans.plots swing` from the run's wave file.
+
+![Integrator 1 as drawn](int1_layout.png)
+
+Integrator 1 as drawn by layout/int1.tcl (make layout-picture). The capacitor array holds the units of both
+sides in rows ordered p n n p, with Cs1 in the middle columns and the two group A units of each side placed
+point-symmetric about the array centre, inside a ring of dummies tied to VSS. OTA1 and the switches sit in
+the device row below, under the routing channel, with the input pair in the middle.
+
+The output spectrum at -5 dBFS at typical and the SNR against input level at the worst corner are drawn
+from the model bench's records by `python3 -m eucans.plots spectrum` and `python3 -m eucans.plots sweep`.
+The model has not run in sign-off yet, so neither curve is shown.
+
+## Not verified
+
+- The SNR, dynamic range and model agreement rows, and both stretch rows, have no figure yet.
+- The sequencer's self-checking bench, its reset test in Icarus and its OpenROAD flow have not run. The
+  self-test on transistors is driven by the testbench's own TE, TP and RST, not yet by bist_seq in a mixed
+  simulation.
+- In the sign-off run of the first landing, the self-test at ss_hot and ff_cold and the start-up run at
+  ff_cold stopped with ngspice time-step errors, so those corners have no figure in the table yet. Every
+  whole-circuit run of the later sign-off run on the drawn integrator went through (Design failures,
+  Sign-off run over its time budget).
+- The noise is an estimate from .noise and computed kT/C. The comparator's 1 mV is an estimate, not a
+  measurement, and no noise is simulated in any transient.
+- Only integrator 1 and the bias block are drawn. Their extraction holds capacitance only, and every other
+  block is simulated as its schematic with estimated wire loads.
+- Mismatch is run on 4 fixed-seed samples of the self-test at typical only. Offsets are not trimmed.
+- The crossings outside the sign-off corners were run once, by hand, outside CI.
+- The scaling comparison is on the ideal loop with computed noise, not on transistors.
+- No silicon exists, and nothing here is measured on a chip.
