@@ -1,4 +1,4 @@
-# EUCANS datasheet (draft)
+# EUCANS datasheet
 
 EUCANS is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator for a
 wearable biopotential chip. It is built in IHP SG13G2 on the 1.2 V sg13_lv devices. It samples at
@@ -198,43 +198,70 @@ On the extracted integrator 1, `make crossings` gave 12.27 uV (ss_cold_lowv), 15
 
 ## Specification rows
 
-The figure of every row will come from the final sign-off run (`signoff run signoff/eucans.toml` and
-`signoff run signoff/int1.toml`), which fills this table. For now the transistor rows hold the figures of the
-sign-off run of the first landing, whose transistor runs were on the schematic before integrator 1 was
-drawn, and the rows of the model and the logic have not run. The margin is taken at the worst corner.
+Integrator 1 and the bias block are simulated as extracted from their layouts (capacitance only, fingers
+joined), every other block as its schematic, and the model rows come from the real-number model with its
+parameters from block benches at the same corner. Limits are the specification's. The margin is taken at
+the worst corner. Open items, with their reasons, are in signoff/pending.
 
-| Row | Limit | Figure | Worst corner | Margin | Source |
-|---|---|---|---|---|---|
-| snr | at least 78 dB | not yet run | | | model |
-| dr | at least 81 dB | not yet run | | | model |
-| dr_stretch | at least 83 dB (stretch) | not yet run | | | model |
-| snr_m2p5_stretch | at least 80 dB (stretch) | not yet run | | | model |
-| noise | at most 20 uVrms | 19.3 uVrms | ss_hot | 0.7 uVrms | noise bench, ss_hot only, schematic, first landing (counts kT/C of Cs1 alone) |
-| swing1 | at most 0.6 Vref | 0.506 Vref | ff_cold | 0.094 Vref | swing bench, every corner, schematic, first landing |
-| swing2 | at most 0.6 Vref | 0.268 Vref | ff_cold | 0.332 Vref | swing bench, every corner, schematic, first landing |
-| function | at most 3 counts | 1 count (174 ones of 175) | every corner alike | 2 counts | swing bench, every corner, schematic, first landing |
-| agreement | at most 10% | not yet run | | | swing bench with the model |
-| selftest_pos | 77 to 83 | 79 | ss_cold | 2 counts | selftest bench, schematic, first landing; ss_hot and ff_cold stopped early |
-| selftest_neg | 45 to 51 | 48 | tt and ss_cold alike | 3 counts | selftest bench, schematic, first landing; ss_hot and ff_cold stopped early |
-| selftest_pos_mismatch | 77 to 83 | 79 | sample 4 of 4 | 2 counts | selftest bench, tt, 4 fixed-seed samples, schematic, first landing |
-| selftest_neg_mismatch | 45 to 51 | 48 | every sample alike | 3 counts | selftest bench, tt, 4 fixed-seed samples, schematic, first landing |
-| transfer | at most 3 counts | 0 | tt only | 3 counts | transfer bench, tt, schematic, first landing |
-| ota1_gain | at least 60 dB | 75.2 dB | ss_hot | 15.2 dB | ota1 bench, every corner, schematic, first landing (the row asks for extracted) |
-| ota1_gain, drawn block | at least 60 dB | 73.4 dB | ss_hot | 13.4 dB | ota1 bench of signoff/int1.toml, every corner, extracted integrator 1 and bias block |
-| supply | at most 250 uA | 91.2 uA | tt only | 158.8 uA | supply bench, tt, schematic, first landing |
-| stability_ota1 | at least 60 deg | 80.1 deg | ff_cold | 20.1 deg | stability bench, every corner, schematic, first landing |
-| stability_ota2 | at least 60 deg | 76.9 deg | ff_cold | 16.9 deg | stability bench, every corner, schematic, first landing |
-| stability_cmfb1 | at least 45 deg | 84.5 deg | ff_cold | 39.5 deg | stability bench, every corner, schematic, first landing |
-| stability_cmfb2 | at least 45 deg | 84.7 deg | ss_cold | 39.7 deg | stability bench, every corner, schematic, first landing |
-| startup | at most 30 mV | 4.7 mV | tt | 25.3 mV | startup bench, schematic, first landing; ff_cold stopped early |
-| logic_bench | 0 failures | not yet run | | | seqbench |
-| logic_reset | 0 unknown outputs | not yet run | | | seqbench |
-| flow_violations | 0 | not yet run | | | flow |
-| slack_slow | at least 0 ns | not yet run | | | flow |
-| slack_fast | at least 0 ns | not yet run | | | flow |
+| Row | Limit | Worst figure | Worst corner | Margin | Figures at tt, ss_hot, ss_cold, ff_cold | Run |
+|---|---|---|---|---|---|---|
+| snr | at least 78 dB | 80.33 dB | ss_hot | 2.33 dB | 81.05, 80.33, 81.16, 80.80 | A, model |
+| dr | at least 81 dB | 86.53 dB | ss_hot | 5.53 dB | 87.04, 86.53, 87.69, 87.26 | A, model |
+| dr_stretch | at least 83 dB | 86.53 dB | ss_hot | 3.53 dB | as dr | A, model |
+| snr_m2p5_stretch | at least 80 dB | 81.79 dB | ss_hot | 1.79 dB | 82.15, 81.79, 82.34, 82.87 | A, model |
+| noise | at most 20 uVrms | 14.05 uVrms | ss_hot only | 5.95 uVrms | estimate, ss_hot only | A, noise |
+| swing1 | at most 0.6 Vref | 0.469 Vref | ff_cold | 0.131 Vref | 0.469, 0.468, 0.468, 0.469 | A, swing |
+| swing2 | at most 0.6 Vref | 0.211 Vref | tt | 0.389 Vref | 0.211, 0.208, 0.209, 0.206 | A, swing |
+| function | at most 3 counts | 1 count | every corner | 2 counts | 174 ones of 175 at each | A, swing |
+| agreement | at most 10% | 1.06% | ff_cold | 8.9 points | 0.97, 0.82, 0.74, 1.06 | A, swing |
+| selftest_pos | 77 to 83 | 80 | tt | 3 counts | 80 at tt; met at every corner in D | E at tt; D |
+| selftest_neg | 45 to 51 | 47 | tt | 2 counts | 47 at tt; met at every corner in D | E at tt; D |
+| selftest_pos_mismatch | 77 to 83 | met in D | | | 4 fixed-seed samples at tt | D |
+| selftest_neg_mismatch | 45 to 51 | met in D | | | 4 fixed-seed samples at tt | D |
+| transfer | at most 3 counts | met in D | tt only | | 24, 48 and 72 ones expected | D |
+| ota1_gain | at least 60 dB | 73.35 dB | ss_hot | 13.35 dB | 81.99, 73.35, 80.11, 83.85 | C, and B |
+| supply | at most 250 uA | 100.7 uA | tt only | 149.3 uA | tt only | B |
+| stability_ota1 | at least 60 deg | 76.90 deg | ff_cold | 16.90 deg | 77.98, 79.53, 79.89, 76.90 | B |
+| stability_ota2 | at least 60 deg | 76.89 deg | ff_cold | 16.89 deg | 77.60, 78.19, 78.37, 76.89 | B |
+| stability_cmfb1 | at least 45 deg | 86.13 deg | ff_cold | 41.13 deg | 86.55, 87.96, 89.08, 86.13 | B |
+| stability_cmfb2 | at least 45 deg | 84.29 deg | ss_cold | 39.29 deg | 84.74, 84.77, 84.29, 85.14 | B |
+| startup | at most 30 mV | 11.24 mV | ff_cold | 18.76 mV | 5.05, 7.12, 10.28, 11.24 | B |
+| logic_bench | 0 failures | 0 | one corner | 0 | 249,544 checks | F, seqbench |
+| logic_reset | 0 unknown outputs | 0 | one corner | 0 | 1,560 checks | F, seqbench |
+| flow_violations | 0 | 0 | slow and fast | 0 | route DRC 0, antenna nets 0 | F, flow |
+| slack_slow | at least 0 ns | 0.270 ns | slow | 0.270 ns | hold; setup 386.29 ns | F, flow |
+| slack_fast | at least 0 ns | 0.114 ns | fast | 0.114 ns | hold; setup 386.87 ns | F, flow |
 
-The drawn-block gain row is from the whole run of signoff/int1.toml recorded in Design failures (Drawn
-bias block), at 82.0, 73.4, 80.1 and 83.8 dB for tt, ss_hot, ss_cold and ff_cold.
+The runs behind the table:
+
+- A: the whole CI run of this landing's sign-off configuration on a clean clone (`.ci/run`, commit d9fe36f,
+  in which the self-test bench was still the co-simulated one). It did not finish in the session: it was
+  ended after the model, noise and swing benches had finished at every corner, and its self-test at ss_cold
+  had stopped with a time-step error (Design failures, Co-simulated self-test stopped at ss_cold). signoff/int1.toml
+  ran whole in the same CI and ended SIGNOFF PASS, and the 189 unit tests passed.
+- B: `signoff sim signoff/eucans.toml stability ota1 supply startup --samples 0` on the same commit, while
+  A was running.
+- C: signoff/int1.toml in run A (SIGNOFF PASS): OTA1's gain in the drawn block, with zero DRC errors and an
+  LVS match of integrator 1 and the bias block, and the planted layout fault caught.
+- D: the whole CI run of the previous landing (commit 9b6b846, CI passed in 78 minutes). Its self-test,
+  mismatch and transfer decks are the ones in signoff/eucans.toml now, unchanged, but its figures were not
+  kept; every row above was met there.
+- E: `signoff sim` of the co-simulated self-test at tt (bist_seq in Icarus through d_cosim, no mismatch
+  samples): 80 and 47 ones, PASS and DONE high, VCMI within 0.6 and 2.1 mV of 0.3 V and both output common
+  modes within 1.6 mV of VCM at the two reset releases. The count of 47 is one under the ideal 48, because
+  the ideal loop ties on its 128th decision.
+- F: `signoff sim signoff/eucans.toml seqbench` and `... flow` on the same commit. Both slack figures are hold
+  slack with the 5% derate; setup has over 386 ns at the 976.6 ns clock.
+
+The model's parameters at ss_hot, from its own block benches in run A: OTA1 gain 73.4 dB, OTA1 output range
+1.18 Vref, OTA1 noise 7.8 uVrms in band and 7.5 uVrms folded, settling error under 1e-5 (the simulation's
+floor), comparator offset 0 within the ramp's 31 uV step (no mismatch at the corners). The comparator noise
+is the scaling tool's 1 mV estimate, not a measurement.
+
+The planted faults: OTA2's CMFB references swapped (caught by startup in D), the OTA1 tail narrowed in
+schematic and layout together (caught by snr: 65.2 dB at tt in a copy of the tree, model bench), group A's
+bottom plate strapped to group B in the layout script (caught by LVS in C), and bist_seq's +Vref/4 window
+made one count short (caught by seqbench: 132 failures in a copy of the tree).
 
 ## Curves
 
@@ -256,25 +283,34 @@ sides in rows ordered p n n p, with Cs1 in the middle columns and the two group 
 point-symmetric about the array centre, inside a ring of dummies tied to VSS. OTA1 and the switches sit in
 the device row below, under the routing channel, with the input pair in the middle.
 
-The output spectrum at -5 dBFS at typical and the SNR against input level at the worst corner are drawn
-from the model bench's records by `python3 -m eucans.plots spectrum` and `python3 -m eucans.plots sweep`.
-The model has not run in sign-off yet, so neither curve is shown.
+![Output spectrum at -5 dBFS, tt, model](model_spectrum_tt.png)
+
+The output spectrum of the model at -5 dBFS at tt, one seed of the four that the model bench averages, from
+its record in run A (`python3 -m eucans.plots spectrum`). The dashed line is the 4 kHz band edge.
+
+![SNR against input level, ss_hot, model](model_sweep_ss_hot.png)
+
+SNR against input level at ss_hot, the worst corner of the snr and dr rows, from the figures that the model
+bench printed in run A (`python3 -m eucans.plots sweep`). The dynamic range of 86.53 dB is read where a line
+of slope one through the small-signal points reaches 0 dB SNR.
 
 ## Not verified
 
-- The SNR, dynamic range and model agreement rows, and both stretch rows, have no figure yet.
-- The sequencer's self-checking bench, its reset test in Icarus and its OpenROAD flow have not run. The
-  self-test on transistors is driven by the testbench's own TE, TP and RST, not yet by bist_seq in a mixed
-  simulation.
-- In the sign-off run of the first landing, the self-test at ss_hot and ff_cold and the start-up run at
-  ff_cold stopped with ngspice time-step errors, so those corners have no figure in the table yet. Every
-  whole-circuit run of the later sign-off run on the drawn integrator went through (Design failures,
-  Sign-off run over its time budget).
+- No whole sign-off run of this version has finished. The table takes its figures from the runs listed
+  under it, and the self-test, mismatch and transfer rows from the previous landing's sign-off run, whose
+  figures were not kept.
+- The self-test run by bist_seq through d_cosim went through at tt only. Its ss_cold run stopped with a
+  time-step error, so the sign-off self-test drives TE, TP and RST from its own sources (signoff/pending).
+- The model counts its preset first decision inside the count window, one decision ahead of the
+  transistors. The totals and the swing agreement are not affected, but the decision streams are shifted
+  by one.
 - The noise is an estimate from .noise and computed kT/C. The comparator's 1 mV is an estimate, not a
-  measurement, and no noise is simulated in any transient.
+  measurement, and no noise is simulated in any transient. The model's noise is seeded Gaussian noise
+  sized from the same estimate.
 - Only integrator 1 and the bias block are drawn. Their extraction holds capacitance only, and every other
   block is simulated as its schematic with estimated wire loads.
-- Mismatch is run on 4 fixed-seed samples of the self-test at typical only. Offsets are not trimmed.
+- Mismatch is run on 4 fixed-seed samples of the self-test at typical only. Offsets are not trimmed, and
+  the model's offsets come from block benches without mismatch (zero within their resolution).
 - The crossings outside the sign-off corners were run once, by hand, outside CI.
 - The scaling comparison is on the ideal loop with computed noise, not on transistors.
 - No silicon exists, and nothing here is measured on a chip.

@@ -91,6 +91,14 @@ three runs are open in the pending list with their figures at the other corners.
 MOS model is not found yet. The next step is to take the stopped ff_cold start-up deck (25 us, about two
 minutes) and narrow it down block by block as was done for the clock generator.
 
+Later runs: with one solver setting in the configuration, the CMFB control nodes tied to their bias in reset
+and the comparator clock gated in reset, every whole-circuit run of the drawn-integrator landing's sign-off
+run went through at every corner and mismatch sample. The operating points converge: in the logs of the
+swing and self-test runs of this landing's sign-off run, every "Starting dynamic gmin stepping" is followed
+by "Dynamic gmin stepping completed", and none says that gmin stepping failed. The trigger itself is still
+there, because any change of the time grid can meet it again (Sign-off run over its time budget, and
+Co-simulated self-test stopped at ss_cold).
+
 ## Drawn integrator 1: rule and netlist failures of the first layout
 
 The first GDS from layout/int1.tcl had six kinds of KLayout rule violation (signoff drc on
@@ -233,5 +241,57 @@ sign-off run went through. The stopped start-up deck at trtol 60 fails at the sa
 after a falling clock edge, while the clock generator's RC delay nodes are mid-swing) whatever the maximum
 step; neither ideal resistors in the clock generator and bias block nor ideal capacitors in the clock
 generator's delays (copies used only for this search) took the failure away, so the trigger is still
-inside the transistor models. The run order now starts the 300-cycle transfer run first, so that it no
-longer starts after the 8 self-test runs. The CI time stays open in signoff/pending.
+inside the transistor models. Moving the 300-cycle transfer bench to the top of the configuration did not
+change the order in which signoff starts the runs (swing and the self-test at the corners came first in the
+next sign-off run), so it does not help. The CI time stays open in signoff/pending.
+
+## Model bench: block benches too slow, and a fault that did not build
+
+The first cut of the model bench took 5.6 minutes of CPU at one corner, mostly in its block benches: the
+comparator deck stepped at 0.5 ns and the settling deck simulated a 3 us stretch at a 5 ns step limit. The
+comparator deck now has a 5 ns step limit, and the settling deck a 1.5 us stretch at 10 ns with two measured
+cycles, so the bench takes about 2 minutes at each corner (`signoff sim` of the model bench at tt, ss_hot,
+ss_cold and ff_cold, 2m02s to 2m05s of CPU each). The settling error it reads, about 1e-6 at every corner,
+is the numerical floor of the simulation (1.05e-6 at the shared tolerances and 1.04e-6 at reltol 1e-5), so
+it stands for an error below 1e-5.
+
+The first planted model fault narrowed OTA1's tail in layout/int1.tcl alone. `signoff extract` refused the
+layout with an LVS mismatch (W = 144 um in the schematic and 14.4 um in the layout), so the fault's build
+failed and caught nothing. The slip is now in the OTA1 schematic and the drawn layout together, as a
+designer who edits both would make it, and the model bench at tt then gives 65.2 dB SNR and 71.5 dB dynamic
+range against the 78 and 81 dB rows.
+
+## Sequencer, flow and co-simulation
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The flow stopped at clock-tree synthesis (RSZ-0060, maximum buffer count) | The 1 ns clock uncertainty applied to hold as well, so every flop missed hold by about 0.9 ns and repair ran out of buffers | The uncertainty applies to setup only |
+| openroad crashed (signal 11 in CheckFanouts) while counting fanout violations | The count ran before the limit checks had run once; reading 6_final.def also failed | flow/report.tcl runs report_check_types first and reads 6_final.odb |
+| RST would have been low at the operating point of the self-test deck | d_cosim holds its outputs low until the first input event reaches Icarus | The wrapper exports RST inverted and a kit inverter (sg13g2_inv_1) restores it, so RST is high from the operating point on (seen in run.log) |
+| The first short co-simulated self-test ran slowly | XSPICE event devices make ngspice drop trtol to 1 | The deck sets xtrtol=7, the default of every other whole-circuit run |
+| PASS and DONE printed as 0.6 in a short run | In the control section '>' is an output redirection, and a let with a node's name overwrote that node's vector | Comparison with gt, into vectors of their own names |
+| Possible reset race in the sequencer testbenches | RSTN set in its declaration gives no falling edge | Both testbenches drop RSTN from unknown at 1 ns |
+
+The self-test now takes 267 cycles (two synchroniser cycles and a 7-cycle first reset before the 4-cycle
+reset of the count). A full run at tt cost 61.6 minutes of CPU (`signoff sim` of the selftest bench at tt,
+no mismatch samples, with up to 8 other runs on the machine) and gave 80 and 47 ones with PASS and DONE high.
+The ideal loop at +-Vref/4 from reset ties (x2 exactly zero) every 16 decisions, and the 128th counted
+decision is one of them, so a count can land one either side of 80 or 48 (47 here, 49 at ff_cold in the
+first landing), well inside the windows.
+
+The model counts its preset first decision D = 1 inside the count window, one decision ahead of the
+transistors, whose first counted decision is the one after it. Its first 16 decisions at +Vref/4 are
+1001110101101011, the transistors' 0011101011011010. Both totals over 128 decisions still come to 80 and 48
+because of the tie above, and the swing agreement (0.97% at tt) is unaffected, but the model's decision
+stream is shifted by one against the transistors'. It is not mended yet.
+
+## Co-simulated self-test stopped at ss_cold
+
+In the whole sign-off run of the landing that put bist_seq in the self-test deck (CI on a clean clone), the
+self-test at ss_cold stopped with "timestep too small" at 140.6 us ("cause unrecorded"), halfway through
+the +Vref/4 count. The bridges and the Icarus events change the time grid of every self-test run, and as
+with every earlier stop here, a new grid meets the transistor models' trigger somewhere else. The same
+deck had gone through at tt by hand (80 and 47 ones, PASS and DONE high). The sign-off self-test bench
+therefore keeps its own RST, TE and TP sources, the deck with which all 8 self-test runs of the previous
+sign-off run went through, and the co-simulated deck stays beside it as benches/selftest_cosim.sp, run by
+`make selftest-cosim` and open in signoff/pending.
