@@ -214,8 +214,8 @@ the worst corner. Open items, with their reasons, are in signoff/pending.
 | swing2 | at most 0.6 Vref | 0.211 Vref | tt | 0.389 Vref | 0.211, 0.208, 0.209, 0.206 | A, swing |
 | function | at most 3 counts | 1 count | every corner | 2 counts | 174 ones of 175 at each | A, swing |
 | agreement | at most 10% | 1.06% | ff_cold | 8.9 points | 0.97, 0.82, 0.74, 1.06 | A, swing |
-| selftest_pos | 77 to 83 | 80 | tt | 3 counts | 80 at tt; met at every corner in D | E at tt; D |
-| selftest_neg | 45 to 51 | 47 | tt | 2 counts | 47 at tt; met at every corner in D | E at tt; D |
+| selftest_pos | 77 to 83 | 80 | tt, ss_hot, ff_cold alike | 3 counts | 80, 80, stopped, 80 with bist_seq; met at every corner in D | A, co-simulated; D |
+| selftest_neg | 45 to 51 | 47 | tt, ss_hot, ff_cold alike | 2 counts | 47, 47, stopped, 47 with bist_seq; met at every corner in D | A, co-simulated; D |
 | selftest_pos_mismatch | 77 to 83 | met in D | | | 4 fixed-seed samples at tt | D |
 | selftest_neg_mismatch | 45 to 51 | met in D | | | 4 fixed-seed samples at tt | D |
 | transfer | at most 3 counts | met in D | tt only | | 24, 48 and 72 ones expected | D |
@@ -236,8 +236,9 @@ The runs behind the table:
 
 - A: the whole CI run of this landing's sign-off configuration on a clean clone (`.ci/run`, commit d9fe36f,
   in which the self-test bench was still the co-simulated one). It did not finish in the session: it was
-  ended after the model, noise and swing benches had finished at every corner, and its self-test at ss_cold
-  had stopped with a time-step error (Design failures, Co-simulated self-test stopped at ss_cold). signoff/int1.toml
+  ended after 87 minutes, when the model, noise and swing benches had finished at every corner and the
+  co-simulated self-test at tt, ss_hot and ff_cold (80 and 47 ones, PASS and DONE high at each), while its
+  self-test at ss_cold had stopped with a time-step error (Design failures, Co-simulated self-test stopped at ss_cold). signoff/int1.toml
   ran whole in the same CI and ended SIGNOFF PASS, and the 189 unit tests passed.
 - B: `signoff sim signoff/eucans.toml stability ota1 supply startup --samples 0` on the same commit, while
   A was running.

@@ -290,8 +290,9 @@ stream is shifted by one against the transistors'. It is not mended yet.
 In the whole sign-off run of the landing that put bist_seq in the self-test deck (CI on a clean clone), the
 self-test at ss_cold stopped with "timestep too small" at 140.6 us ("cause unrecorded"), halfway through
 the +Vref/4 count. The bridges and the Icarus events change the time grid of every self-test run, and as
-with every earlier stop here, a new grid meets the transistor models' trigger somewhere else. The same
-deck had gone through at tt by hand (80 and 47 ones, PASS and DONE high). The sign-off self-test bench
+with every earlier stop here, a new grid meets the transistor models' trigger somewhere else. In the same
+run the deck went through at tt, ss_hot and ff_cold (80 and 47 ones, PASS and DONE high at each); the
+mismatch samples had not finished when the run was ended at 87 minutes. The sign-off self-test bench
 therefore keeps its own RST, TE and TP sources, the deck with which all 8 self-test runs of the previous
 sign-off run went through, and the co-simulated deck stays beside it as benches/selftest_cosim.sp, run by
 `make selftest-cosim` and open in signoff/pending.
