@@ -43,18 +43,6 @@ class ModelError(Exception):
 
 # block benches
 
-def printed(log, name, deck):
-    """The value that a deck printed as 'name = value'."""
-    for line in log.split("\n"):
-        words = line.replace("=", " = ").split()
-        if len(words) >= 3 and words[0].lower() == name and words[1] == "=":
-            try:
-                return float(words[2])
-            except ValueError:
-                break
-    raise measure.MeasureError(f"the {deck} deck printed no number for {name}")
-
-
 def deck(name, netlist_text, replace=()):
     body = spicerun.deck_body(DECKS / f"{name}.sp", skip=spicerun.subcircuits(netlist_text))
     for old, new in replace:
@@ -88,7 +76,7 @@ def capacitor_counts(netlist_text):
 
 def ota_gain(name, netlist_text, control, header, netlist, folder):
     log = spicerun.run(name, deck(name, netlist_text, control), folder, header, netlist)
-    return printed(log, "gain_db", name), printed(log, "clip_v", name), printed(log, "offset_v", name)
+    return noise.measure_value(log, "gain_db", name), noise.measure_value(log, "clip_v", name), noise.measure_value(log, "offset_v", name)
 
 
 def comparator_threshold(waves):
@@ -178,8 +166,8 @@ def block_figures(header, netlist, folder, kelvin):
     figures.update(a1_db=gain1, range1_v=clip1, ota1_offset_v=offset1, a2_db=gain2, range2_v=clip2, ota2_offset_v=offset2)
 
     log = spicerun.run("capacitance", deck("capacitance", text, control), folder, header, netlist)
-    unit1, unit2 = printed(log, "unit1_farad", "capacitance"), printed(log, "unit2_farad", "capacitance")
-    summing1, summing2 = printed(log, "sum1_farad", "capacitance"), printed(log, "sum2_farad", "capacitance")
+    unit1, unit2 = noise.measure_value(log, "unit1_farad", "capacitance"), noise.measure_value(log, "unit2_farad", "capacitance")
+    summing1, summing2 = noise.measure_value(log, "sum1_farad", "capacitance"), noise.measure_value(log, "sum2_farad", "capacitance")
     counts = capacitor_counts(text)
     figures.update({f"{name}_units": value for name, value in counts.items()})
     figures.update(unit1_ff=unit1 * 1e15, unit2_ff=unit2 * 1e15, summing1_pf=summing1 * 1e12, summing2_pf=summing2 * 1e12)

@@ -276,12 +276,16 @@ def main():
     return 0
 
 
-def measure_value(log, name):
+def measure_value(log, name, deck="noise"):
+    """The value that a deck printed as 'name = value'."""
     for line in log.split("\n"):
         words = line.replace("=", " = ").split()
         if len(words) >= 3 and words[0].lower() == name and words[1] == "=":
-            return float(words[2])
-    raise measure.MeasureError(f"the noise deck printed no {name}")
+            try:
+                return float(words[2])
+            except ValueError:
+                break
+    raise measure.MeasureError(f"the {deck} deck printed no {name} as a number")
 
 
 if __name__ == "__main__":

@@ -87,14 +87,18 @@ def analyse(sequence, full_scale=1.0, full_scale_volts=0.5, tone_bin=TONE_BIN,
     signal_power = float(np.sum(band[tone]))
     distortion_power = float(np.sum(np.clip(band[harmonic] - filled[harmonic], 0.0, None)))
 
+    return _from_powers(signal_power, noise_power, distortion_power, full_scale, full_scale_volts)
+
+
+def _from_powers(signal, noise, distortion, full_scale, full_scale_volts):
     return Spectrum(
-        snr_db=10 * np.log10(signal_power / noise_power),
-        sndr_db=10 * np.log10(signal_power / (noise_power + distortion_power)),
-        signal_power=signal_power,
-        noise_power=noise_power,
-        distortion_power=distortion_power,
-        signal_dbfs=10 * np.log10(signal_power / (full_scale**2 / 2)),
-        noise_vrms=float(np.sqrt(noise_power) / full_scale * full_scale_volts),
+        snr_db=10 * np.log10(signal / noise),
+        sndr_db=10 * np.log10(signal / (noise + distortion)),
+        signal_power=signal,
+        noise_power=noise,
+        distortion_power=distortion,
+        signal_dbfs=10 * np.log10(signal / (full_scale**2 / 2)),
+        noise_vrms=float(np.sqrt(noise) / full_scale * full_scale_volts),
     )
 
 
@@ -128,12 +132,4 @@ def average(spectra, full_scale=1.0, full_scale_volts=0.5):
     signal = float(np.mean([item.signal_power for item in spectra]))
     noise = float(np.mean([item.noise_power for item in spectra]))
     distortion = float(np.mean([item.distortion_power for item in spectra]))
-    return Spectrum(
-        snr_db=10 * np.log10(signal / noise),
-        sndr_db=10 * np.log10(signal / (noise + distortion)),
-        signal_power=signal,
-        noise_power=noise,
-        distortion_power=distortion,
-        signal_dbfs=10 * np.log10(signal / (full_scale**2 / 2)),
-        noise_vrms=float(np.sqrt(noise) / full_scale * full_scale_volts),
-    )
+    return _from_powers(signal, noise, distortion, full_scale, full_scale_volts)

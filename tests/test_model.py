@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from eucans import loops, measure, model, scaling, spectrum
+from eucans import loops, measure, model, noise, scaling, spectrum
 
 CASES = Path(__file__).parent / "cases"
 K1, K2, K3 = 1 / 7, 1 / 5, 2 / 35
@@ -147,11 +147,11 @@ def test_records_of_a_run_are_found_in_copy_order(tmp_path):
 
 def test_printed_value_is_read_and_a_missing_one_fails():
     log = "Circuit: x\ngain_db = 8.1993e+01\nclip_v = nan_text\n"
-    assert model.printed(log, "gain_db", "ota1_gain") == pytest.approx(81.993)
+    assert noise.measure_value(log, "gain_db", "ota1_gain") == pytest.approx(81.993)
     with pytest.raises(measure.MeasureError, match="clip_v"):
-        model.printed(log, "clip_v", "ota1_gain")
+        noise.measure_value(log, "clip_v", "ota1_gain")
     with pytest.raises(measure.MeasureError, match="offset_v"):
-        model.printed(log, "offset_v", "ota1_gain")
+        noise.measure_value(log, "offset_v", "ota1_gain")
 
 
 def test_capacitor_counts_of_a_flat_integrator():
