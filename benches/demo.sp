@@ -17,7 +17,7 @@ xbtp TP te_s VDRV VSS sg13g2_buf_1
 xdut VDD VSS VINP VINN VREFP VREFN VCM IBIAS CLK RST TE TP DOUT eucans_core
 
 .save v(clk) v(rst) v(dout) v(xdut.ph1) v(xdut.ph2) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-.tran 2n {64*tclk+30n} 0 5n
+.tran 2n {64*tclk+30n} 0 20n
 
 .control
 run

@@ -21,7 +21,7 @@ xdut VDD VSS VINP VINN VREFP VREFN VCM IBIAS CLK RST TE TP DOUT eucans_core
 
 .save v(clk) v(rst) v(dout) v(xdut.xint1.sump) v(xdut.xint1.sumn)
 + v(xdut.rsti) v(xdut.vcmi) v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-.tran 2n {264*tclk+30n} 0 5n
+.tran 2n {264*tclk+30n} 0 20n
 
 .control
 run

@@ -35,7 +35,7 @@ xdut VDD VSS VINP VINN VREFP VREFN VCM IBIAS CLK RST TE TP DOUT eucans_core
 * The sequencer starts on the third falling edge, so DONE rises just after the 267th
 .save v(vdd) v(clk) v(rst) v(dout) v(te) v(tp) v(pass) v(done) v(xdut.xint1.sump) v(xdut.xint1.sumn)
 + v(xdut.rsti) v(xdut.vcmi) v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-.tran 2n {267*tclk+60n} 0 5n
+.tran 2n {267*tclk+60n} 0 20n
 
 .control
 * Event devices make ngspice drop trtol to 1; the whole-circuit benches run at its default of 7

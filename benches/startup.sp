@@ -22,7 +22,7 @@ rtp TP VSS 1k
 xdut VDDC VSS VINP VINN VREFP VREFN VCM IBIAS CLK RST TE TP DOUT eucans_core
 
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm)
-.tran 2n {27*tclk} 0 5n uic
+.tran 2n {27*tclk} 0 20n uic
 
 * Output common modes at the end of phase 1, 16 cycles after the ramp ends
 .meas tran cm1 find par('(v(xdut.x1p)+v(xdut.x1n))/2-v(vcm)') at={27*tclk-10n}

@@ -19,7 +19,7 @@ rtp TP VSS 1k
 xdut VDD VSS VINP VINN VREFP VREFN VCM IBIAS CLK RST TE TP DOUT eucans_core
 
 .save i(vdd) v(dout)
-.tran 2n {24*tclk} 0 5n
+.tran 2n {24*tclk} 0 20n
 
 .meas tran idd_total avg i(vdd) from={8*tclk} to={24*tclk}
 .meas tran idd_ua param='-idd_total*1e6'

@@ -20,7 +20,7 @@ xdut VDD VSS VINP VINN VREFP VREFN VCM IBIAS CLK RST TE TP DOUT eucans_core
 
 .save v(clk) v(rst) v(dout) v(xdut.ph1) v(xdut.ph2) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 + v(xdut.rsti) v(xdut.vcmi) v(vcm)
-.tran 2n {204*tclk+30n} 0 5n
+.tran 2n {204*tclk+30n} 0 20n
 
 .control
 run

@@ -1,17 +1,18 @@
-* EUCANS DC transfer on transistors: 96 cycles each at -0.5, 0 and +0.5 of full scale, reset before each
+* EUCANS DC transfer on transistors at one level: 4 reset cycles, then 96 cycles at {level} of full scale
+* The transfer bench (eucans/transfer.py) runs this deck once for each of -0.5, 0 and +0.5 of full scale,
+* with .param level set, and the three runs side by side.
 
 .include fixture.spice
 .include ../spice/eucans_core.spice
 
-* Input steps during each reset, through 1 kohm per pin
-vinpsrc inp_s 0 pwl(0 0.475 {100*tclk+20n} 0.475 {100*tclk+120n} 0.6 {200*tclk+20n} 0.6 {200*tclk+120n} 0.725)
-vinnsrc inn_s 0 pwl(0 0.725 {100*tclk+20n} 0.725 {100*tclk+120n} 0.6 {200*tclk+20n} 0.6 {200*tclk+120n} 0.475)
+* DC input through 1 kohm per pin; full scale is 0.5 V differential, so each pin moves by a quarter of it
+vinpsrc inp_s 0 {0.6+0.25*level}
+vinnsrc inn_s 0 {0.6-0.25*level}
 rinp inp_s VINP 1k
 rinn inn_s VINN 1k
 
-* Reset for 4 cycles before each level, through kit standard cells
-vrstsrc rst_s 0 pwl(0 {vdd} {4*tclk+20n} {vdd} {4*tclk+21n} 0 {100*tclk+20n} 0 {100*tclk+21n} {vdd}
-+ {104*tclk+20n} {vdd} {104*tclk+21n} 0 {200*tclk+20n} 0 {200*tclk+21n} {vdd} {204*tclk+20n} {vdd} {204*tclk+21n} 0)
+* Reset for 4 cycles through a kit standard cell, released 20 ns after a falling clock edge
+vrstsrc rst_s 0 pwl(0 {vdd} {4*tclk+20n} {vdd} {4*tclk+21n} 0)
 xbrst RST rst_s VDRV VSS sg13g2_buf_1
 
 * TE and TP stay low, so a resistor holds each in place of a driver cell
@@ -21,7 +22,7 @@ rtp TP VSS 1k
 xdut VDD VSS VINP VINN VREFP VREFN VCM IBIAS CLK RST TE TP DOUT eucans_core
 
 .save v(clk) v(rst) v(dout)
-.tran 2n {300*tclk+30n} 0 5n
+.tran 2n {100*tclk+30n} 0 20n
 
 .control
 run

@@ -183,7 +183,9 @@ def deck(netlist, includes=()):
     unit1, unit2 = plan["int1"]["unit"], plan["int2"]["unit"]
     servo = 1 / (SAMPLE_RATE * plan["int1"]["cs"] * unit1["capacitance_ff"] * 1e-15)
     control = inner_node(netlist, "int1", "xota", "cmc")
-    lines = ["* integrator 1 in phase 2, noise input at OTA1's input gate"]
+    lines = ["* integrator 1 in phase 2, noise input at OTA1's input gate",
+             "* ngspice has no noise analysis with the KLU solver of the sign-off setting, so this deck uses its own",
+             ".option sparse"]
     lines += [f".include {path}" for path in includes]
     lines += [loops.open_gate(netlist, "int1", "sump"),
               "vdd VDD 0 {vdd}", "vss VSS 0 0", "vbench bench 0 1.2", "ibias bench IBIAS 5u", "rbias bench IBIAS 10meg",

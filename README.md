@@ -165,7 +165,7 @@ signoff/pending, which `make test` prints after the runs.
 | flow | bist_seq through the stock OpenROAD flow on ihp-sg13g2 |
 | benches | sign-off decks and the bench fixture; benches/blocks holds each block's own bench, benches/model the model's block benches |
 | crossings | configuration of the crossing runs |
-| eucans | scaling tool, SNR script, count and wave measurements, the command benches (swing, stability, noise, model, seqbench, flow) and the plots |
+| eucans | scaling tool, SNR script, count and wave measurements, the command benches (swing, transfer, stability, noise, model, seqbench, flow) and the plots |
 | tests | unit tests; tests/cases holds inputs we wrote, tests/faults the planted faults |
 | signoff | sign-off configurations, the locked limits and the pending list |
 | doc | datasheet, design review table, design failures, crossings |

@@ -296,3 +296,50 @@ mismatch samples had not finished when the run was ended at 87 minutes. The sign
 therefore keeps its own RST, TE and TP sources, the deck with which all 8 self-test runs of the previous
 sign-off run went through, and the co-simulated deck stays beside it as benches/selftest_cosim.sp, run by
 `make selftest-cosim` and open in signoff/pending.
+
+## CI ended at its 120-minute limit
+
+The CI run of the previous landing's final commit was ended by CI's 120-minute limit while
+signoff/eucans.toml was still running (signoff/int1.toml had passed). signoff starts the runs in the order
+of the specification's rows: the four swing runs (204 cycles) and the four self-test corners (264 cycles)
+first, the four mismatch samples when the swing runs end, and the 300-cycle transfer run only after the
+self-test corners, about an hour in. In run A of that landing, on the same machine, a swing run took about 50
+minutes and a co-simulated self-test run 73 to 82 minutes with eight runs at once, so the transfer run alone
+would have ended after about 140 minutes. The whole-circuit runs add up to about 3,540 cycles.
+
+Attempts, each measured on paired 8-cycle copies of the supply deck at tt (integrator 1 and the bias block
+extracted, four to eight runs at once on the machine, so only figures of one batch are compared):
+
+| Change | Figure | Used |
+|---|---|---|
+| KLU in place of ngspice's own sparse solver | 70.7 s against 79.9 s (-11.5%), matrix factoring 4.9 s against 10.5 s; integrator outputs within 0.6 uV, same decisions | yes, in [spice] options; the noise decks select the sparse solver, because ngspice has no noise analysis with KLU |
+| 20 ns maximum step in place of 5 ns | 73.7 s (-7.7%), outputs within 2.2 uV; 50 ns gave 76.2 s against 82.5 s in another batch (-7.6%), no better | yes, 20 ns in every whole-circuit deck |
+| both | 67.2 s (-16%), outputs within 1.2 uV | yes |
+| the transfer bench as three runs of 100 cycles side by side (eucans/transfer.py), each level from reset | the bench takes the time of one level | yes |
+| reltol 1e-3 (trtol 0.7 to 7) | -35% at trtol 7 (69.3 s against 106.0 s, eight at once), but at trtol 2 a copy stopped with "timestep too small" after 7 cycles | no |
+| reltol 3e-4 with KLU and 20 ns | 52.5 s against 79.9 s (-34%), outputs within 2.3 uV | no: it eases the truncation-error control threefold, as trtol 20 did, which stopped the start-up run at tt |
+| bypass=1 | no change: the kit's OSDI models are evaluated on every iteration | no |
+| looser Newton tolerances (abstol 100 pA, vntol 200 uV), itl4 of 40, trapezoidal rule | within 5% either way | no |
+
+Single runs of this landing's decks with the new setting (`signoff sim`, one bench at one corner, with up to
+six runs at once): supply at tt 100.71 uA in 255 s of CPU for 24 cycles (10.6 s a cycle; 286 s alone before
+the change), start-up at tt 5.07 mV (5.05 mV before).
+
+## What the time-step stops are
+
+With `set ngdebug`, a stopped run prints "non-convergence, node ibias is nan" before "timestep too small":
+Newton's solution is NaN at every node at once, and ngspice retries each shorter step from that NaN iterate,
+so every retry fails until the step is too small; ibias is only the first node of the matrix. This was seen
+on the trtol 20 start-up deck at tt (stops at 14.65 us) and on a supply copy at reltol 1e-3 and trtol 2
+(stops at 6.84 us). The latter ran again with floating-point invalid-operation traps (a preloaded trap
+handler that logs each trapping instruction, then lets it complete): the operating point raised about
+1.43 million invalid operations inside the kit's PSP 103 and r3_cmc models (results they discard; they pass
+silently in a normal run), the transient raised none for 7 cycles, and at the stop the first one was the
+logarithm of PSP 103's flicker-noise term (PSP103_module.include, line 2782), called with an argument that
+was already NaN. A logarithm that returned a finite value for such arguments (preloaded, in a copy only)
+left the stop at the same instant. So the NaN does not come from an arithmetic operation of the transient:
+it enters a device evaluation from stored values. Where it is stored is not found. The kit's own PSP 103
+source compiled here by OpenVAF gives another time grid, and the 9 loosened 8-cycle copies run with it went
+through, as did 8 of the same 9 with the kit's binary (the ninth is the stop above), so that comparison
+proves nothing. The setting keeps the truncation-error control that carried every whole-circuit run of the
+drawn-integrator landing's sign-off run, and any change of the time grid can still meet a stop.
