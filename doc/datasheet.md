@@ -205,77 +205,72 @@ the worst corner. Open items, with their reasons, are in signoff/pending.
 
 | Row | Limit | Worst figure | Worst corner | Margin | Figures at tt, ss_hot, ss_cold, ff_cold | Run |
 |---|---|---|---|---|---|---|
-| snr | at least 78 dB | 80.33 dB | ss_hot | 2.33 dB | 81.05, 80.33, 81.16, 80.80 | A, model |
-| dr | at least 81 dB | 86.53 dB | ss_hot | 5.53 dB | 87.04, 86.53, 87.69, 87.26 | A, model |
-| dr_stretch | at least 83 dB | 86.53 dB | ss_hot | 3.53 dB | as dr | A, model |
-| snr_m2p5_stretch | at least 80 dB | 81.79 dB | ss_hot | 1.79 dB | 82.15, 81.79, 82.34, 82.87 | A, model |
-| noise | at most 20 uVrms | 14.05 uVrms | ss_hot only | 5.95 uVrms | estimate, ss_hot only | A, noise |
-| swing1 | at most 0.6 Vref | 0.469 Vref | ff_cold | 0.131 Vref | 0.469, 0.468, 0.468, 0.469 | A, swing |
-| swing2 | at most 0.6 Vref | 0.211 Vref | tt | 0.389 Vref | 0.211, 0.208, 0.209, 0.206 | A, swing |
-| function | at most 3 counts | 1 count | every corner | 2 counts | 174 ones of 175 at each | A, swing |
-| agreement | at most 10% | 1.06% | ff_cold | 8.9 points | 0.97, 0.82, 0.74, 1.06 | A, swing |
-| selftest_pos | 77 to 83 | 80 | tt, ss_hot, ff_cold alike | 3 counts | 80, 80, stopped, 80 with bist_seq; met at every corner in D | A, co-simulated; D |
-| selftest_neg | 45 to 51 | 47 | tt, ss_hot, ff_cold alike | 2 counts | 47, 47, stopped, 47 with bist_seq; met at every corner in D | A, co-simulated; D |
-| selftest_pos_mismatch | 77 to 83 | met in D | | | 4 fixed-seed samples at tt | D |
-| selftest_neg_mismatch | 45 to 51 | met in D | | | 4 fixed-seed samples at tt | D |
-| transfer | at most 3 counts | met in D | tt only | | 24, 48 and 72 ones expected | D |
-| ota1_gain | at least 60 dB | 73.35 dB | ss_hot | 13.35 dB | 81.99, 73.35, 80.11, 83.85 | C, and B |
-| supply | at most 250 uA | 100.7 uA | tt only | 149.3 uA | tt only | B |
-| stability_ota1 | at least 60 deg | 76.90 deg | ff_cold | 16.90 deg | 77.98, 79.53, 79.89, 76.90 | B |
-| stability_ota2 | at least 60 deg | 76.89 deg | ff_cold | 16.89 deg | 77.60, 78.19, 78.37, 76.89 | B |
-| stability_cmfb1 | at least 45 deg | 86.13 deg | ff_cold | 41.13 deg | 86.55, 87.96, 89.08, 86.13 | B |
-| stability_cmfb2 | at least 45 deg | 84.29 deg | ss_cold | 39.29 deg | 84.74, 84.77, 84.29, 85.14 | B |
-| startup | at most 30 mV | 11.24 mV | ff_cold | 18.76 mV | 5.05, 7.12, 10.28, 11.24 | B |
-| logic_bench | 0 failures | 0 | one corner | 0 | 249,544 checks | F, seqbench |
-| logic_reset | 0 unknown outputs | 0 | one corner | 0 | 1,560 checks | F, seqbench |
-| flow_violations | 0 | 0 | slow and fast | 0 | route DRC 0, antenna nets 0 | F, flow |
-| slack_slow | at least 0 ns | 0.270 ns | slow | 0.270 ns | hold; setup 386.29 ns | F, flow |
-| slack_fast | at least 0 ns | 0.114 ns | fast | 0.114 ns | hold; setup 386.87 ns | F, flow |
+| snr | at least 78 dB | 80.26 dB | ss_hot | 2.26 dB | 81.00, 80.26, 81.12, 80.79 | G, model |
+| dr | at least 81 dB | 86.56 dB | ss_hot | 5.56 dB | 87.06, 86.56, 87.70, 87.30 | G, model |
+| dr_stretch | at least 83 dB | 86.56 dB | ss_hot | 3.56 dB | as dr | G, model |
+| snr_m2p5_stretch | at least 80 dB | 81.84 dB | ss_hot | 1.84 dB | 82.04, 81.84, 82.27, 82.98 | G, model |
+| noise | at most 20 uVrms | 14.05 uVrms | ss_hot only | 5.95 uVrms | estimate, ss_hot only | G, noise |
+| swing1 | at most 0.6 Vref | 0.469 Vref | ff_cold | 0.131 Vref | 0.469, 0.468, 0.468, 0.469 | G, swing |
+| swing2 | at most 0.6 Vref | 0.211 Vref | tt | 0.389 Vref | 0.211, 0.208, 0.209, 0.206 | G, swing |
+| function | at most 3 counts | 1 count | every corner | 2 counts | 174 ones of 175 at each | G, swing |
+| agreement | at most 10% | 1.06% | ff_cold | 8.94 points | 0.97, 0.82, 0.74, 1.06 | G, swing |
+| selftest_pos | 77 to 83 | 81 | tt, ff_cold | 2 counts | 81, 80, 80, 81 | H (G alike) |
+| selftest_neg | 45 to 51 | 47 | every corner | 2 counts | 47, 47, 47, 47 | H (G alike) |
+| selftest_pos_mismatch | 77 to 83 | 81 | tt sample 2 | 2 counts | samples 1 to 4: 80, 81, 80, 80 | H |
+| selftest_neg_mismatch | 45 to 51 | 48 | every sample | 3 counts | samples 1 to 4: 48, 48, 48, 48 | H |
+| transfer | at most 3 counts | 0 counts | tt only | 3 counts | 24, 48 and 72 ones | G, transfer |
+| ota1_gain | at least 60 dB | 73.35 dB | ss_hot | 13.35 dB | 81.99, 73.35, 80.11, 83.85 | G (both configurations) |
+| supply | at most 250 uA | 100.7 uA | tt only | 149.3 uA | tt only | G |
+| stability_ota1 | at least 60 deg | 76.90 deg | ff_cold | 16.90 deg | 77.98, 79.53, 79.89, 76.90 | G |
+| stability_ota2 | at least 60 deg | 76.89 deg | ff_cold | 16.89 deg | 77.60, 78.19, 78.37, 76.89 | G |
+| stability_cmfb1 | at least 45 deg | 86.13 deg | ff_cold | 41.13 deg | 86.55, 87.96, 89.08, 86.13 | G |
+| stability_cmfb2 | at least 45 deg | 84.29 deg | ss_cold | 39.29 deg | 84.74, 84.77, 84.29, 85.14 | G |
+| startup | at most 30 mV | 11.24 mV | ff_cold | 18.76 mV | 5.07, 7.09, 10.27, 11.24 | G |
+| logic_bench | 0 failures | 0 | one run | 0 | seqbench | G |
+| logic_reset | 0 unknown outputs | 0 | one run | 0 | seqbench | G |
+| flow_violations | 0 | 0 | slow and fast | 0 | | G, flow |
+| slack_slow | at least 0 ns | 0.270 ns | slow | 0.270 ns | hold; setup over 386 ns | G, flow |
+| slack_fast | at least 0 ns | 0.114 ns | fast | 0.114 ns | hold; setup over 386 ns | G, flow |
 
 The runs behind the table:
 
-- A: the whole CI run of this landing's sign-off configuration on a clean clone (`.ci/run`, commit d9fe36f,
-  in which the self-test bench was still the co-simulated one). It did not finish in the session: it was
-  ended after 87 minutes, when the model, noise and swing benches had finished at every corner and the
-  co-simulated self-test at tt, ss_hot and ff_cold (80 and 47 ones, PASS and DONE high at each), while its
-  self-test at ss_cold had stopped with a time-step error (Design failures, Co-simulated self-test stopped at ss_cold). signoff/int1.toml
-  ran whole in the same CI and ended SIGNOFF PASS, and the 189 unit tests passed.
-- B: `signoff sim signoff/eucans.toml stability ota1 supply startup --samples 0` on the same commit, while
-  A was running.
-- C: signoff/int1.toml in run A (SIGNOFF PASS): OTA1's gain in the drawn block, with zero DRC errors and an
-  LVS match of integrator 1 and the bias block, and the planted layout fault caught.
-- D: the whole CI run of the previous landing (commit 9b6b846, CI passed in 78 minutes). Its self-test,
-  mismatch and transfer decks are the ones in signoff/eucans.toml now, unchanged, but its figures were not
-  kept; every row above was met there.
-- E: `signoff sim` of the co-simulated self-test at tt (bist_seq in Icarus through d_cosim, no mismatch
-  samples): 80 and 47 ones, PASS and DONE high, VCMI within 0.6 and 2.1 mV of 0.3 V and both output common
-  modes within 1.6 mV of VCM at the two reset releases. The count of 47 is one under the ideal 48, because
-  the ideal loop ties on its 128th decision.
-- F: `signoff sim signoff/eucans.toml seqbench` and `... flow` on the same commit. Both slack figures are hold
-  slack with the 5% derate; setup has over 386 ns at the 976.6 ns clock.
+- G: the whole CI run (`.ci/run`, clean clone, empty HOME) of commit cc220e4, which brought in KLU, the
+  20 ns maximum step and the transfer bench of three runs. signoff/int1.toml ended SIGNOFF PASS (OTA1's gain
+  in the drawn block, zero DRC errors, LVS match, layout fault caught) and the unit tests passed. In
+  signoff/eucans.toml every row was met at every corner where its runs went through, but mismatch sample 2 of the self-test lost its operating
+  point under KLU (Design failures, Mismatch sample 2 lost its operating point under KLU), and two planted faults were not counted
+  (below), so that configuration ended SIGNOFF FAIL.
+- H: `signoff sim signoff/eucans.toml selftest -j 8` on the final decks, in which the self-test deck sets
+  KLU's pivot threshold: the four corners and the four fixed-seed mismatch samples, eight runs at once
+  (06:05 to 07:12, the first 43 minutes beside run G). All eight went through. The corners and samples 1, 3
+  and 4 gave the same counts as in G; sample 2, which had no value in G, gave 81 and 48.
+- The self-test's reset releases in H: VCMI within 0.46 to 0.96 mV of 0.3 V at the corners and 0.66 to
+  1.33 mV in the samples; both output common modes within 11.0 mV of VCM at ss_cold (integrator 1) and
+  within 3.9 mV everywhere else.
 
-The model's parameters at ss_hot, from its own block benches in run A: OTA1 gain 73.4 dB, OTA1 output range
-1.18 Vref, OTA1 noise 7.8 uVrms in band and 7.5 uVrms folded, settling error under 1e-5 (the simulation's
-floor), comparator offset 0 within the ramp's 31 uV step (no mismatch at the corners). The comparator noise
-is the scaling tool's 1 mV estimate, not a measurement.
+The model's parameters come from its own block benches at each corner (ss_hot, the worst corner of the model
+rows: OTA1 gain 73.4 dB, OTA2 gain 62.4 dB). The comparator noise is the scaling tool's 1 mV estimate, not a
+measurement.
 
-The planted faults: OTA2's CMFB references swapped (caught by startup in D), the OTA1 tail narrowed in
-schematic and layout together (caught by snr: 65.2 dB at tt in a copy of the tree, model bench), group A's
-bottom plate strapped to group B in the layout script (caught by LVS in C), and bist_seq's +Vref/4 window
-made one count short (caught by seqbench: 132 failures in a copy of the tree).
+The planted faults, run by the faults check of G: bist_seq's +Vref/4 window made one count short was caught
+by logic_bench; group A's bottom plate strapped to group B in the layout script was caught by LVS in
+signoff/int1.toml. The OTA1 tail slipped to a tenth took snr to 64.9 dB at tt and 76.4 dB at ff_cold, and OTA2's
+CMFB references swapped took startup to 453 mV at tt and 403 mV at ss_hot, but each left two corners without a
+value (the model bench found no tone in a stuck loop; two faulted start-up runs stopped with time-step errors),
+so signoff did not count them as caught. Both are listed in signoff/pending (Design failures, Two planted
+faults not counted in the KLU commit's CI run).
 
 ## Curves
 
 ![Integrator outputs at 0.75 FS, tt](swing_tt.png)
 
-The integrator outputs at a DC input of 0.75 of full scale after reset, from one run of the swing bench
-at tt (1.2 V, 27 C) with integrator 1 and the bias block extracted and every other block on its schematic
-(`signoff sim signoff/eucans.toml swing --corner tt`). The dots are the settled samples just before ph1
-and ph2 fall, which the swing rows take. The line is the whole waveform, whose spikes at the start of
-phase 2 come from the bottom plates stepping from the input to the DAC level before the output settles. The run printed settled peaks of 0.469 Vref on x1 and 0.211 Vref on
-x2, waveform peaks of 0.698 and 0.241 Vref, 174 ones in 200 cycles, and VCMI and the worst output common
-mode within 0.7 and 1.7 mV at reset release. It took 2,616 s of CPU on one thread for 204 cycles. The plot
-is made by `python3 -m eucans.plots swing` from the run's wave file.
+The integrator outputs at a DC input of 0.75 of full scale after reset, from the swing bench at tt (1.2 V,
+27 C) in run G, with integrator 1 and the bias block extracted and every other block on its schematic. The
+dots are the settled samples just before ph1 and ph2 fall, which the swing rows take. The line is the whole
+waveform, whose spikes at the start of phase 2 come from the bottom plates stepping from the input to the DAC
+level before the output settles. The run printed settled peaks of 0.469 Vref on x1 and 0.211 Vref on x2, a
+waveform peak of 0.698 Vref on x1, 174 ones in 200 cycles, and VCMI and the worst output common mode within
+0.7 and 1.7 mV at reset release. The plot is made by `python3 -m eucans.plots swing` from the run's wave file.
 
 ![Integrator 1 as drawn](int1_layout.png)
 
@@ -286,22 +281,26 @@ the device row below, under the routing channel, with the input pair in the midd
 
 ![Output spectrum at -5 dBFS, tt, model](model_spectrum_tt.png)
 
-The output spectrum of the model at -5 dBFS at tt, one seed of the four that the model bench averages, from
-its record in run A (`python3 -m eucans.plots spectrum`). The dashed line is the 4 kHz band edge.
+The output spectrum of the model at -5 dBFS at tt, one seed of the four that the model bench averages
+(80.92 dB for this seed), from its record in run G (`python3 -m eucans.plots spectrum`). The dashed line is the 4 kHz band edge.
 
 ![SNR against input level, ss_hot, model](model_sweep_ss_hot.png)
 
 SNR against input level at ss_hot, the worst corner of the snr and dr rows, from the figures that the model
-bench printed in run A (`python3 -m eucans.plots sweep`). The dynamic range of 86.53 dB is read where a line
+bench printed in run G (`python3 -m eucans.plots sweep`). The dynamic range of 86.56 dB is read where a line
 of slope one through the small-signal points reaches 0 dB SNR.
 
 ## Not verified
 
-- No whole sign-off run of this version has finished. The table takes its figures from the runs listed
-  under it, and the self-test, mismatch and transfer rows from the previous landing's sign-off run, whose
-  figures were not kept.
-- The self-test run by bist_seq through d_cosim went through at tt only. Its ss_cold run stopped with a
-  time-step error, so the sign-off self-test drives TE, TP and RST from its own sources (signoff/pending).
+- No whole sign-off run of the final commit has been made. The table takes its figures from run G (the
+  whole CI run of the commit before it, which differs only in the self-test deck's pivot threshold and the
+  records) and its self-test rows from run H (the self-test bench at every corner and sample on the final
+  decks).
+- The self-test run by bist_seq through d_cosim went through at tt, ss_hot and ff_cold in an earlier
+  sign-off run and stopped at ss_cold with a time-step error; it has not been run with the present solver
+  setting, so the sign-off self-test drives TE, TP and RST from its own sources (signoff/pending).
+- Any change of the time grid can meet the NaN behind the time-step stops (Design failures, What the
+  time-step stops are); every run listed here went through, but the cause is not removed.
 - The model counts its preset first decision inside the count window, one decision ahead of the
   transistors. The totals and the swing agreement are not affected, but the decision streams are shifted
   by one.

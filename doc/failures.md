@@ -343,3 +343,35 @@ source compiled here by OpenVAF gives another time grid, and the 9 loosened 8-cy
 through, as did 8 of the same 9 with the kit's binary (the ninth is the stop above), so that comparison
 proves nothing. The setting keeps the truncation-error control that carried every whole-circuit run of the
 drawn-integrator landing's sign-off run, and any change of the time grid can still meet a stop.
+
+## Mismatch sample 2 lost its operating point under KLU
+
+In the whole CI run of the commit that brought KLU in (cc220e4, clean clone), mismatch sample 2 of the
+self-test stopped before its first time point: KLU reported a singular matrix at integrator 2's top plate
+(xdut.xint2.topp), dynamic gmin stepping, true gmin stepping and source stepping all failed, and the
+transient's own operating point ended in NaN. The sparse solver had found this sample's operating point in
+every earlier sign-off run, and KLU found those of the four corners and the other three samples, several
+of them after a first "singular matrix" warning (ss_hot at integrator 2's botrp, sample 4 at vcm). The top
+plates of integrator 2 hang on switches and the 1 Tohm shunt only, so their pivots are about 1e-12 S beside
+the 18 S of each MIM capacitor's series resistor. With the pivot threshold lowered (pivrel 1e-5, pivtol
+1e-20), KLU found the operating point of all eight self-test runs (short runs of the same decks, 40 ns each),
+and sample 2's agrees with the sparse solver's within 21 nV (x1p 0.5984575 V, VCMI 0.3000455 V). The
+self-test deck sets that threshold; every other whole-circuit deck found its operating point with the
+sign-off setting alone in the same CI run. With it, the self-test bench ran through at all four corners and
+all four samples (`signoff sim signoff/eucans.toml selftest -j 8`): 81, 80, 80, 81 and 47 at each corner,
+samples 1 to 4 at 80, 81, 80, 80 and 48 each.
+
+## Two planted faults not counted in the KLU commit's CI run
+
+In the same CI run both circuit faults moved their rows as meant where their runs finished, and neither was
+counted as caught, because signoff counts a row with a run in error as not failed:
+
+| Fault | Where it failed as meant | Where the run gave no value |
+|---|---|---|
+| OTA1 tail slipped (tests/faults/ota1_tail_width_slipped.patch), row snr | 64.9 dB at tt, 76.4 dB at ff_cold (limit 78) | ss_hot and ss_cold: the faulted OTA1's one-step settling error is above 1 (1.38 at ss_hot), the modelled loop sticks at one level, and the SNR script stops with "the record holds no tone" |
+| OTA2 CMFB references swapped (tests/faults/ota2_cmfb_references_swapped.patch), row startup | 453 mV at tt, 403 mV at ss_hot (limit 30) | ss_cold and ff_cold: "timestep too small" at 25.0 and 21.1 us, under the KLU setting |
+
+The stability bench does not see the OTA2 fault (all four margins unchanged at every corner, `signoff sim`
+of stability on a patched copy), because its CMFB loop is closed by the bench's own servo. Both faults stay
+as they are and are listed in signoff/pending; a milder slip that lets the model run would be a different
+test case, not a fix of this one.
