@@ -13,7 +13,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := ota1 ota2 comparator clkgen bias swdec tgate tgate_x3 tgate_x4
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists spiceinit pytest test signoff demo sim crossings layout extracted layout-picture cosim selftest-cosim clean
+.PHONY: all netlists spiceinit pytest test signoff demo sim crossings layout extracted layout-picture cosim clean
 
 all: netlists spiceinit
 
@@ -40,7 +40,7 @@ pytest:
 # Sign-off of each configuration over every corner; the last line of each run is its verdict
 CONFIGS := int1 eucans
 
-signoff: netlists extracted
+signoff: netlists extracted cosim
 	@mkdir -p build
 	@set -o pipefail; status=0; for config in $(CONFIGS); do \
 	  signoff run -j $(JOBS) signoff/$$config.toml 2>&1 | tee build/signoff-$$config.log || status=1; done; \
@@ -50,11 +50,6 @@ test: netlists pytest signoff
 
 # bist_seq compiled for the self-test deck, which runs it in Icarus through ngspice's d_cosim
 cosim: build/cosim/bist_seq_cosim.vvp
-
-# The self-test run by bist_seq on the transistors at every corner and sample, by hand (not in CI)
-selftest-cosim: netlists extracted cosim
-	@mkdir -p build
-	set -o pipefail; signoff sim cosim/selftest.toml selftest -j $(JOBS) --out build/selftest-cosim 2>&1 | tee build/selftest-cosim.log
 
 build/cosim/bist_seq_cosim.vvp: rtl/bist_seq.sv benches/bist_seq_cosim.sv
 	@mkdir -p build/cosim

@@ -155,3 +155,14 @@ of the stopped decks. These faults were found, and the fixes are in the circuit 
        datasheet shows both references.
      - scaling tests of the second reference (closed-form capacitors, SNR on the floor, least total
        capacitance); output of ``python3 -m eucans.scaling``; datasheet, Capacitor scaling
+   * - 17
+     - The real-number model moved each integrator by (1 - SETTLE) of its step, SETTLE being the output's
+       miss at the normal end of phase 2. With OTA1's tail slipped to a tenth, that miss is 1.38 at ss_hot,
+       so the modelled integrator 1 integrated with its sign reversed, the loop stuck at one level and the
+       model bench stopped at two corners. Charge balance at the summing node loses only
+       SETTLE CS / (CI + CS + CP) for good (about a ninth for integrator 1); the OTA delivers the rest in
+       phase 1.
+     - overstates settling loss about ninefold; the model rows go into error on a slow OTA
+     - model_integrator applies the lost fraction. The healthy design's figures move by under 0.05 dB.
+     - model test with misses of 0.5 and 1.38; the planted OTA1 tail fault, caught by the snr row at every
+       corner

@@ -74,9 +74,14 @@ def test_finite_gain_gives_the_charge_balance_step(tmp_path):
     assert found[1, 0] != pytest.approx(K1 * (0.75 - 1), rel=0.05)
 
 
-def test_settling_error_shortens_the_step(tmp_path):
-    found, _ = states(icarus(tmp_path, SETTLE1=0.5), level=0.75, cycles=2)
-    assert found[1, 0] == pytest.approx(0.5 * K1 * (0.75 - 1), rel=1e-6)
+@pytest.mark.parametrize("settle, cp", [(0.5, 0.0), (0.5, 2e-12), (1.38, 2e-12)])
+def test_settling_error_loses_the_charge_left_on_the_sampling_capacitor(tmp_path, settle, cp):
+    # the output misses SETTLE of the step when phase 2 ends; only CS / (CI + CS + CP) of that is lost,
+    # so even a miss beyond the whole step still moves the output the right way
+    found, _ = states(icarus(tmp_path, SETTLE1=settle, CP1=cp), level=0.75, cycles=2)
+    lost = settle * 2e-12 / (14e-12 + 2e-12 + cp)
+    assert found[1, 0] == pytest.approx((1 - lost) * K1 * (0.75 - 1), rel=1e-6)
+    assert found[1, 0] != pytest.approx((1 - settle) * K1 * (0.75 - 1), rel=0.01)
 
 
 def test_outputs_clip_at_their_range(tmp_path):
@@ -295,3 +300,39 @@ def test_agreement_without_a_transistor_figure_fails(tmp_path):
     from eucans import swing
     with pytest.raises(model.ModelError, match="can't be compared"):
         swing.agreement(0.0, None, None, tmp_path, 343.15, simulator="icarus")
+
+
+def _swing_main(monkeypatch, tmp_path, run, peaks):
+    from eucans import spicerun, swing
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt ota1 a b\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(spicerun, "signoff_paths", lambda: (tmp_path / "header.spice", netlist, tmp_path))
+    monkeypatch.setattr(spicerun, "run", run)
+    monkeypatch.setattr(swing, "model_peaks", peaks)
+    monkeypatch.setattr(swing, "figures", lambda waves: {"x1_peak_vref": 0.5})
+    monkeypatch.setattr(swing.measure, "read_waves", lambda path: {})
+    return swing.main([])
+
+
+def test_swing_bench_compares_the_model_run_beside_the_transistors(tmp_path, monkeypatch, capsys):
+    code = _swing_main(monkeypatch, tmp_path, lambda *args, **kwargs: "",
+                       lambda *args: {"model_x1_peak_vref": 0.45, "model_x2_peak_vref": 0.2, "model_ones": 175})
+    assert code == 0
+    assert "model_error_pct = 10" in capsys.readouterr().out
+
+
+def test_swing_bench_fails_when_either_side_fails(tmp_path, monkeypatch, capsys):
+    from eucans import spicerun
+
+    def stopped(*args, **kwargs):
+        raise spicerun.SimulationError("ngspice failed")
+
+    def no_model(*args):
+        raise model.ModelError("the model bench stopped")
+
+    good = {"model_x1_peak_vref": 0.45, "model_x2_peak_vref": 0.2, "model_ones": 175}
+    assert _swing_main(monkeypatch, tmp_path, stopped, lambda *args: good) == 1
+    assert "ngspice failed" in capsys.readouterr().err
+    assert _swing_main(monkeypatch, tmp_path, lambda *args, **kwargs: "", no_model) == 1
+    assert "the model bench stopped" in capsys.readouterr().err

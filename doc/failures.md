@@ -375,3 +375,74 @@ The stability bench does not see the OTA2 fault (all four margins unchanged at e
 of stability on a patched copy), because its CMFB loop is closed by the bench's own servo. Both faults stay
 as they are and are listed in signoff/pending; a milder slip that lets the model run would be a different
 test case, not a fix of this one.
+
+## Model: a settling error beyond the whole step stuck the modelled loop
+
+With the planted OTA1 tail fault, the settling run at ss_hot and ss_cold found integrator 1 further from its
+target at the normal end of phase 2 than before the step (settling error 1.38 and 1.34: the output first
+moves the wrong way while the starved OTA slews). The model moved the output by (1 - 1.38) of each step, so
+integrator 1 integrated with its sign reversed, the modelled loop stuck at one level, and the model bench
+stopped with "the record holds no tone" at both corners (KLU commit's CI run).
+
+Cause: the model took the output's miss at the end of phase 2 as the part of the step lost for good. Charge
+balance at the summing node says otherwise. While phase 2 lasts, the node follows the output's miss by
+CI / (CI + CS + CP); when the phase-2 switches open, the charge that this leaves on CS goes with it, and in
+phase 1 the OTA pulls the isolated node back and delivers the rest before integrator 2 samples x1 at the end
+of phase 1. The part lost for good is SETTLE CS / (CI + CS + CP), about a ninth of the miss for integrator 1
+(CS1 2.20 pF, CI1 15.40 pF, CP1 1.47 pF at ss_hot on the patched copy).
+
+Fix: model_integrator applies that fraction; its test covers misses of 0.5 and 1.38, with and without CP.
+The healthy design settles to the simulation's floor (about 1e-6), so its figures barely move (model bench
+at the four corners, `signoff sim signoff/eucans.toml model` on a copy with the change: snr 80.2606 dB worst
+at ss_hot against 80.2563 in the KLU commit's CI run, dr 86.5641 against 86.5648, snr_m2p5_stretch 81.7939
+against 81.8369). On
+a copy with the fault the model bench now gives snr 75.39, 73.93, 75.72 and 76.57 dB at tt, ss_hot, ss_cold
+and ff_cold (settling errors 0.95, 1.38, 1.34 and 0.34), under the 78 dB row at every corner with no run in
+error.
+
+## Planted OTA2 fault stopped in a slow comparator
+
+The faulted start-up runs at ss_cold and ff_cold stopped with "timestep too small" once the decks took a 20 ns
+maximum step and KLU (they had gone through at 5 ns with the sparse solver). With the self-test deck's pivot
+threshold (pivrel 1e-5, pivtol 1e-20) added to a copy of the start-up deck, ff_cold went through (494 mV) and
+ss_cold stopped at 23.06 us in place of 25.02 us. The same ss_cold copy, run again saving every node,
+stopped at the same instant and showed why: with its CMFB references swapped, OTA2 holds x2p and x2n near
+0.22 V, so the comparator's NMOS input pair is nearly off at ss_cold and its StrongARM stage takes over
+100 ns to pull x and y down after CLK rises. The solver stepped 10 to 24 ns at a time through that slow fall,
+and the stop came on the step where regeneration set in (x from 0.71 to 0.30 V, b from 0.97 to 0.58 V),
+with the NaN solution described under What the time-step stops are.
+
+Fix: the start-up deck takes a 5 ns maximum step (the other whole-circuit decks keep 20 ns), since
+start-up is where the comparator can meet inputs far from VCM. `signoff sim` of the start-up bench at the
+four corners, without the pivot threshold: the healthy design gives 5.06, 7.11, 10.27 and 11.24 mV at tt,
+ss_hot, ss_cold and ff_cold (5.07, 7.09, 10.27 and 11.24 at 20 ns in the KLU commit's CI run), and a copy
+with the OTA2 fault gives 452.7, 403.1, 378.4 and 494.1 mV, over the 30 mV row at every corner with no run
+in error. The four healthy runs took 531 to 567 s with fourteen runs sharing the eight cores (a start-up run
+at 20 ns took 273 to 345 s in the KLU commit's CI run, with eight or more at once), so the cost of the
+smaller step was not measured apart from the load.
+
+## Self-test driven by bist_seq at every corner and sample
+
+The co-simulated self-test deck (bist_seq in Icarus through d_cosim driving TE, TP and RST) had stopped at
+ss_cold in an earlier sign-off run, so the sign-off bench had kept its own sources. With KLU, the 20 ns
+maximum step and the self-test deck's pivot threshold, the co-simulated deck went through at all four
+corners and all four mismatch samples (`signoff sim` of its bench, eight runs at once, 63 to 68 minutes
+each): 80 and 47 ones, PASS and DONE high, in every run; VCMI within 2.8 mV of 0.3 V (sample 4) and both output
+common modes within 11.0 mV of VCM (ss_cold) at every reset release. It took 169,617 time points at tt for 267 cycles against 167,794 for
+the 264 cycles of the deck with its own sources, so it costs the same. The sign-off self-test bench is now
+that deck, and make test builds bist_seq for it.
+
+## CI run of the bist_seq self-test change (run I)
+
+`.ci/run` on a clean clone of the bist_seq self-test change (empty HOME, alone on the machine), whose code
+differs from what landed only in eucans/swing.py, where compare and agreement were later given one shared
+check of the transistor peak (unit tests run again after it: 200 pass): 105.6 minutes, 708.7 minutes of
+user CPU. signoff/int1.toml and signoff/eucans.toml both ended SIGNOFF PASS; the faults check caught all
+three planted faults of signoff/eucans.toml in 416 s, and the layout fault in signoff/int1.toml. Figures at
+the worst corner: snr 80.26 dB (ss_hot), dr and dr_stretch 86.56 dB (ss_hot), snr_m2p5_stretch 81.79 dB
+(ss_hot), noise 14.05 uV, swing1 0.469 Vref (ff_cold), swing2 0.211 Vref (tt), function 1 count, agreement
+1.06% (ff_cold), self-test 80 and 47 ones at every corner and every mismatch sample (bist_seq through
+d_cosim), transfer 0, ota1_gain 73.35 dB (ss_hot, extracted), supply 100.7 uA, stability 76.90, 76.89,
+86.13 and 84.29 deg, startup 11.24 mV (ff_cold), logic_bench 0, logic_reset 0, flow violations 0, slack
+0.270 and 0.114 ns. The swing bench's model side, now run beside its transistor run, is the fifth attempt at
+the CI time: the run took 105.6 minutes, over the 60-minute budget, so the item stays open.
