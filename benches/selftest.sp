@@ -2,10 +2,6 @@
 
 .include fixture.spice
 
-* KLU finds the operating point of mismatch sample 2 only with a lower pivot threshold: with the sign-off
-* setting alone it reports a singular matrix at the top plates of integrator 2 and gmin and source
-* stepping both fail (Design failures, Mismatch sample 2 lost its operating point under KLU)
-.option pivrel=1e-5 pivtol=1e-20
 .include ../spice/eucans_core.spice
 
 * Input pins held at common mode through 1 kohm

@@ -446,3 +446,20 @@ d_cosim), transfer 0, ota1_gain 73.35 dB (ss_hot, extracted), supply 100.7 uA, s
 86.13 and 84.29 deg, startup 11.24 mV (ff_cold), logic_bench 0, logic_reset 0, flow violations 0, slack
 0.270 and 0.114 ns. The swing bench's model side, now run beside its transistor run, is the fifth attempt at
 the CI time: the run took 105.6 minutes, over the 60-minute budget, so the item stays open.
+
+## CI run J, and the pivot threshold moved into the shared setting
+
+`.ci/run` on a clean clone of the commit that landed the bist_seq self-test (run J, empty HOME, alone on the
+machine, this session's machine): SIGNOFF PASS for signoff/int1.toml and signoff/eucans.toml, faults 3 of 3
+caught in 347 s, every figure of the specification rows equal to run I's in all the digits printed. It took
+64.2 minutes and 410.6 minutes of user CPU, against 105.6 and 708.7 for the same work in run I on the
+previous session's machine, so the difference is the machine, not the design; it is not counted as an
+attempt at the CI time. In run J the self-test runs took 29 to 33 minutes each, the swing runs 21 to 23, and
+the last 13 minutes of the specification runs had only the four mismatch samples running, on four of the
+eight cores.
+
+The self-test deck was the only whole-circuit deck with an option of its own, KLU's lowered pivot threshold.
+It now stands in the configuration's [spice] options, so every run takes it. A copy with the planted OTA2
+fault, the case that had stopped when that threshold was tried with a 20 ns step, went through with the
+shared setting and the start-up deck's 5 ns step (`signoff sim` of the start-up bench at ss_cold: 378.36 mV,
+378.4 without the threshold). The whole effect on the other rows is in the CI run that follows the change.
