@@ -38,60 +38,57 @@ the worst corner. Open items, with their reasons, are in signoff/pending.
 
 | Row | Limit | Worst figure | Worst corner | Margin | Figures at tt, ss_hot, ss_cold, ff_cold | Run |
 |---|---|---|---|---|---|---|
-| snr | at least 78 dB | 80.26 dB | ss_hot | 2.26 dB | 81.00, 80.26, 81.12, 80.79 | G, model |
-| dr | at least 81 dB | 86.56 dB | ss_hot | 5.56 dB | 87.06, 86.56, 87.70, 87.30 | G, model |
-| dr_stretch | at least 83 dB | 86.56 dB | ss_hot | 3.56 dB | as dr | G, model |
-| snr_m2p5_stretch | at least 80 dB | 81.84 dB | ss_hot | 1.84 dB | 82.04, 81.84, 82.27, 82.98 | G, model |
-| noise | at most 20 uVrms | 14.05 uVrms | ss_hot only | 5.95 uVrms | estimate, ss_hot only | G, noise |
-| swing1 | at most 0.6 Vref | 0.469 Vref | ff_cold | 0.131 Vref | 0.469, 0.468, 0.468, 0.469 | G, swing |
-| swing2 | at most 0.6 Vref | 0.211 Vref | tt | 0.389 Vref | 0.211, 0.208, 0.209, 0.206 | G, swing |
-| function | at most 3 counts | 1 count | every corner | 2 counts | 174 ones of 175 at each | G, swing |
-| agreement | at most 10% | 1.06% | ff_cold | 8.94 points | 0.97, 0.82, 0.74, 1.06 | G, swing |
-| selftest_pos | 77 to 83 | 81 | tt, ff_cold | 2 counts | 81, 80, 80, 81 | H (G alike) |
-| selftest_neg | 45 to 51 | 47 | every corner | 2 counts | 47, 47, 47, 47 | H (G alike) |
-| selftest_pos_mismatch | 77 to 83 | 81 | tt sample 2 | 2 counts | samples 1 to 4: 80, 81, 80, 80 | H |
-| selftest_neg_mismatch | 45 to 51 | 48 | every sample | 3 counts | samples 1 to 4: 48, 48, 48, 48 | H |
-| transfer | at most 3 counts | 0 counts | tt only | 3 counts | 24, 48 and 72 ones | G, transfer |
-| ota1_gain | at least 60 dB | 73.35 dB | ss_hot | 13.35 dB | 81.99, 73.35, 80.11, 83.85 | G (both configurations) |
-| supply | at most 250 uA | 100.7 uA | tt only | 149.3 uA | tt only | G |
-| stability_ota1 | at least 60 deg | 76.90 deg | ff_cold | 16.90 deg | 77.98, 79.53, 79.89, 76.90 | G |
-| stability_ota2 | at least 60 deg | 76.89 deg | ff_cold | 16.89 deg | 77.60, 78.19, 78.37, 76.89 | G |
-| stability_cmfb1 | at least 45 deg | 86.13 deg | ff_cold | 41.13 deg | 86.55, 87.96, 89.08, 86.13 | G |
-| stability_cmfb2 | at least 45 deg | 84.29 deg | ss_cold | 39.29 deg | 84.74, 84.77, 84.29, 85.14 | G |
-| startup | at most 30 mV | 11.24 mV | ff_cold | 18.76 mV | 5.07, 7.09, 10.27, 11.24 | G |
-| logic_bench | 0 failures | 0 | one run | 0 | seqbench | G |
-| logic_reset | 0 unknown outputs | 0 | one run | 0 | seqbench | G |
-| flow_violations | 0 | 0 | slow and fast | 0 | | G, flow |
-| slack_slow | at least 0 ns | 0.270 ns | slow | 0.270 ns | hold; setup over 386 ns | G, flow |
-| slack_fast | at least 0 ns | 0.114 ns | fast | 0.114 ns | hold; setup over 386 ns | G, flow |
+| snr | at least 78 dB | 80.225 dB | ss_hot | 2.225 dB | 81.10, 80.225, 81.09, 80.84 | K, model |
+| dr | at least 81 dB | 86.56 dB | ss_hot | 5.56 dB | 87.04, 86.56, 87.69, 87.31 | K, model |
+| dr_stretch | at least 83 dB | 86.56 dB | ss_hot | 3.56 dB | as dr | K, model |
+| snr_m2p5_stretch | at least 80 dB | 81.66 dB | ss_hot | 1.66 dB | 82.13, 81.66, 82.31, 82.98 | K, model |
+| noise | at most 20 uVrms | 14.05 uVrms | ss_hot only | 5.95 uVrms | estimate, ss_hot only | K, noise |
+| swing1 | at most 0.6 Vref | 0.469 Vref | ff_cold | 0.131 Vref | 0.469, 0.468, 0.468, 0.469 | K, swing |
+| swing2 | at most 0.6 Vref | 0.211 Vref | tt | 0.389 Vref | 0.211, 0.208, 0.209, 0.206 | K, swing |
+| function | at most 3 counts | 1 count | every corner | 2 counts | 174 ones of 175 at each | K, swing |
+| agreement | at most 10% | 1.06% | ff_cold | 8.94 points | 0.97, 0.82, 0.74, 1.06 | K, swing |
+| selftest_pos | 77 to 83 | 80 | every corner | 3 counts | 80, 80, 80, 80 | K, selftest |
+| selftest_neg | 45 to 51 | 47 | every corner | 2 counts | 47, 47, 47, 47 | K, selftest |
+| selftest_pos_mismatch | 77 to 83 | 80 | every sample | 3 counts | samples 1 to 4 at tt: 80, 80, 80, 80 | K, selftest |
+| selftest_neg_mismatch | 45 to 51 | 47 | every sample | 2 counts | samples 1 to 4 at tt: 47, 47, 47, 47 | K, selftest |
+| transfer | at most 3 counts | 0 counts | tt only | 3 counts | 24, 48 and 72 ones | K, transfer |
+| ota1_gain | at least 60 dB | 73.35 dB | ss_hot | 13.35 dB | 81.99, 73.35, 80.11, 83.85 | K, ota1 (both configurations) |
+| supply | at most 250 uA | 100.7 uA | tt only | 149.3 uA | tt only | K, supply |
+| stability_ota1 | at least 60 deg | 76.90 deg | ff_cold | 16.90 deg | 77.98, 79.53, 79.89, 76.90 | K, stability |
+| stability_ota2 | at least 60 deg | 76.89 deg | ff_cold | 16.89 deg | 77.60, 78.19, 78.37, 76.89 | K, stability |
+| stability_cmfb1 | at least 45 deg | 86.13 deg | ff_cold | 41.13 deg | 86.55, 87.96, 89.08, 86.13 | K, stability |
+| stability_cmfb2 | at least 45 deg | 84.29 deg | ss_cold | 39.29 deg | 84.74, 84.77, 84.29, 85.14 | K, stability |
+| startup | at most 30 mV | 11.24 mV | ff_cold | 18.76 mV | 5.05, 7.15, 10.28, 11.24 | K, startup |
+| logic_bench | 0 failures | 0 | one run | 0 | | K, seqbench |
+| logic_reset | 0 unknown outputs | 0 | one run | 0 | | K, seqbench |
+| flow_violations | 0 | 0 | slow and fast | 0 | | K, flow |
+| slack_slow | at least 0 ns | 0.270 ns | slow | 0.270 ns | hold; setup over 386 ns | K, flow |
+| slack_fast | at least 0 ns | 0.114 ns | fast | 0.114 ns | hold; setup over 386 ns | K, flow |
 
 The runs behind the table:
 
-- G: the whole CI run (`.ci/run`, clean clone, empty HOME) of commit cc220e4, which brought in KLU, the
-  20 ns maximum step and the transfer bench of three runs. signoff/int1.toml ended SIGNOFF PASS (OTA1's gain
-  in the drawn block, zero DRC errors, LVS match, layout fault caught) and the unit tests passed. In
-  signoff/eucans.toml every row was met at every corner where its runs went through, but mismatch sample 2 of the self-test lost its operating
-  point under KLU (Design failures, Mismatch sample 2 lost its operating point under KLU), and two planted faults were not counted
-  (below), so that configuration ended SIGNOFF FAIL.
-- H: `signoff sim signoff/eucans.toml selftest -j 8` on the final decks, in which the self-test deck sets
-  KLU's pivot threshold: the four corners and the four fixed-seed mismatch samples, eight runs at once
-  (06:05 to 07:12, the first 43 minutes beside run G). All eight went through. The corners and samples 1, 3
-  and 4 gave the same counts as in G; sample 2, which had no value in G, gave 81 and 48.
-- The self-test's reset releases in H: VCMI within 0.46 to 0.96 mV of 0.3 V at the corners and 0.66 to
-  1.33 mV in the samples; both output common modes within 11.0 mV of VCM at ss_cold (integrator 1) and
-  within 3.9 mV everywhere else.
+- K: the whole CI run (`.ci/run`, clean clone, empty HOME) of the commit that put KLU's lowered pivot
+  threshold into the shared solver setting. The unit tests passed, and signoff/int1.toml (OTA1's gain in
+  the drawn block, zero DRC errors, LVS match, layout fault caught) and signoff/eucans.toml (every row at
+  every corner, the self-test in its four fixed-seed mismatch samples, three planted faults caught) both
+  ended SIGNOFF PASS. The self-test runs are driven by bist_seq in Icarus through d_cosim, which raised PASS
+  and DONE in every one.
+- The self-test's reset releases in K: VCMI within 0.39 to 2.18 mV of 0.3 V at the corners and 1.99 to
+  2.79 mV in the samples; both output common modes within 11.0 mV of VCM at ss_cold (integrator 1) and
+  within 3.7 mV everywhere else.
+- J, the CI run of the commit before it, whose self-test deck set that threshold on its own, gave the same
+  figures to the table's digits in every transistor row but startup (within 0.05 mV); the model rows moved by up to 0.14 dB, with
+  the same worst corners (Design failures, CI run J, and the pivot threshold moved into the shared setting).
 
 The model's parameters come from its own block benches at each corner (ss_hot, the worst corner of the model
 rows: OTA1 gain 73.4 dB, OTA2 gain 62.4 dB). The comparator noise is the scaling tool's 1 mV estimate, not a
 measurement.
 
-The planted faults, run by the faults check of G: bist_seq's +Vref/4 window made one count short was caught
-by logic_bench; group A's bottom plate strapped to group B in the layout script was caught by LVS in
-signoff/int1.toml. The OTA1 tail slipped to a tenth took snr to 64.9 dB at tt and 76.4 dB at ff_cold, and OTA2's
-CMFB references swapped took startup to 453 mV at tt and 403 mV at ss_hot, but each left two corners without a
-value (the model bench found no tone in a stuck loop; two faulted start-up runs stopped with time-step errors),
-so signoff did not count them as caught. Both are listed in signoff/pending (Design failures, Two planted
-faults not counted in the KLU commit's CI run).
+The planted faults, each a patch applied to a copy by the faults check of K, were all caught: bist_seq's
++Vref/4 window made one count short by logic_bench (132 failures); group A's bottom plate strapped to group
+B in the layout script by LVS in signoff/int1.toml; the OTA1 tail slipped to a tenth by snr (73.96 to
+76.54 dB at the four corners, worst at ss_hot, limit 78); and OTA2's CMFB references swapped by startup
+(378.4 to 494.1 mV at the four corners, worst at ff_cold, limit 30).
 
 The loop the scaling tool chose (`python3 -m eucans.scaling`, ideal loop and computed noise) against two
 single-factor references: the conventional one of the reference thesis (section 3.6.3), which gives
@@ -114,21 +111,25 @@ here the technique buys swing, not capacitance.
 ## Simulation cost
 
 The core is 337 transistors (sg13_lv) with integrator 1 and the bias block extracted (1,205 wiring
-capacitors). Every whole-circuit run uses one solver setting: Gear, reltol 1e-4, abstol 10 pA, vntol 50 uV,
-a 1 Tohm shunt and the KLU solver, from the configuration's [spice] options, with a 20 ns maximum step in the
-decks (the noise decks go back to the sparse solver, and the self-test deck lowers KLU's pivot threshold).
-A 24-cycle supply run at tt took 255 s of CPU with up to six runs at once (10.6 s a cycle; 286 s alone with
-the earlier setting of the sparse solver and a 5 ns step), and in run G the 27-cycle start-up run took 304 s
-at ss_hot and 348 s at tt (11.3 and 12.9 s a cycle) with eight or more runs at once. Device evaluation takes
-about 80% of the time. The whole-circuit runs of one sign-off run come to about 3,540 cycles.
+capacitors). Every whole-circuit run takes one solver setting from the configuration's [spice] options: Gear,
+reltol 1e-4, abstol 10 pA, vntol 50 uV, a 1 Tohm shunt and the KLU solver with a lowered pivot threshold
+(pivrel 1e-5, pivtol 1e-20); the noise decks go back to ngspice's own solver, which its noise analysis needs.
+The whole-circuit decks take a 20 ns maximum step on their .tran line, the start-up deck 5 ns (Design
+failures, Planted OTA2 fault stopped in a slow comparator). CPU per clock cycle in run K, with eight or more
+runs sharing the eight cores: the start-up runs (27 cycles, 5 ns step) took 200.7 s at tt and 153.6 s at
+ss_hot (7.4 and 5.7 s a cycle), and the supply run (24 cycles, 20 ns step) 198.2 s at tt (8.3 s a cycle).
+Device evaluation takes about 80% of the time. The whole-circuit runs of one sign-off run come to 3,384 cycles
+(eight self-test runs of 267, four swing runs of 204, three transfer levels of 100, four start-up runs of 27
+and one supply run of 24), and the faults check adds four faulted start-up runs.
 
-CI time: run G took 133 minutes on 8 cores (clean clone, 11.6 hours of CPU in its own processes), against
-the 60 minutes of the EUCANS architecture's budget and the 120 minutes of CI. For its first 42 minutes one
-single self-test run shared the machine with it, and for its last 43 minutes the eight self-test runs of run
-H; without them it would have taken about 116 minutes (its mismatch samples would have ended near 06:20 in
-place of 06:33, and its faults check took 14 minutes under the extra load). Before it, the previous landing's
-final commit reached CI's 120-minute limit unfinished. The attempts are in Design failures (Sign-off run over
-its time budget, CI ended at its 120-minute limit), and the item is open in signoff/pending.
+CI time: run K took 61.9 minutes on 8 cores (clean clone, empty HOME, alone on the machine; 6.7 hours of
+user CPU). Run J, the commit before it, took 64.2 minutes (6.8 hours of CPU). Run I, the same work
+as run J on the previous session's machine, took 105.6 minutes and 11.8 hours of CPU, so these figures
+depend on the machine as much as on the design. The specification runs take most of the time: in run K
+they took 55 minutes, the self-test runs 28 to 34 minutes each and the swing runs 19 to 21, and the faults
+check took 6. The budget is the EUCANS architecture's 60 minutes on 8 cores; CI's limit is 120. The item is
+open in signoff/pending, with its five recorded attempts in Design failures (Sign-off run over its time
+budget, CI ended at its 120-minute limit).
 
 ## Using it
 

@@ -205,67 +205,64 @@ the worst corner. Open items, with their reasons, are in signoff/pending.
 
 | Row | Limit | Worst figure | Worst corner | Margin | Figures at tt, ss_hot, ss_cold, ff_cold | Run |
 |---|---|---|---|---|---|---|
-| snr | at least 78 dB | 80.26 dB | ss_hot | 2.26 dB | 81.00, 80.26, 81.12, 80.79 | G, model |
-| dr | at least 81 dB | 86.56 dB | ss_hot | 5.56 dB | 87.06, 86.56, 87.70, 87.30 | G, model |
-| dr_stretch | at least 83 dB | 86.56 dB | ss_hot | 3.56 dB | as dr | G, model |
-| snr_m2p5_stretch | at least 80 dB | 81.84 dB | ss_hot | 1.84 dB | 82.04, 81.84, 82.27, 82.98 | G, model |
-| noise | at most 20 uVrms | 14.05 uVrms | ss_hot only | 5.95 uVrms | estimate, ss_hot only | G, noise |
-| swing1 | at most 0.6 Vref | 0.469 Vref | ff_cold | 0.131 Vref | 0.469, 0.468, 0.468, 0.469 | G, swing |
-| swing2 | at most 0.6 Vref | 0.211 Vref | tt | 0.389 Vref | 0.211, 0.208, 0.209, 0.206 | G, swing |
-| function | at most 3 counts | 1 count | every corner | 2 counts | 174 ones of 175 at each | G, swing |
-| agreement | at most 10% | 1.06% | ff_cold | 8.94 points | 0.97, 0.82, 0.74, 1.06 | G, swing |
-| selftest_pos | 77 to 83 | 81 | tt, ff_cold | 2 counts | 81, 80, 80, 81 | H (G alike) |
-| selftest_neg | 45 to 51 | 47 | every corner | 2 counts | 47, 47, 47, 47 | H (G alike) |
-| selftest_pos_mismatch | 77 to 83 | 81 | tt sample 2 | 2 counts | samples 1 to 4: 80, 81, 80, 80 | H |
-| selftest_neg_mismatch | 45 to 51 | 48 | every sample | 3 counts | samples 1 to 4: 48, 48, 48, 48 | H |
-| transfer | at most 3 counts | 0 counts | tt only | 3 counts | 24, 48 and 72 ones | G, transfer |
-| ota1_gain | at least 60 dB | 73.35 dB | ss_hot | 13.35 dB | 81.99, 73.35, 80.11, 83.85 | G (both configurations) |
-| supply | at most 250 uA | 100.7 uA | tt only | 149.3 uA | tt only | G |
-| stability_ota1 | at least 60 deg | 76.90 deg | ff_cold | 16.90 deg | 77.98, 79.53, 79.89, 76.90 | G |
-| stability_ota2 | at least 60 deg | 76.89 deg | ff_cold | 16.89 deg | 77.60, 78.19, 78.37, 76.89 | G |
-| stability_cmfb1 | at least 45 deg | 86.13 deg | ff_cold | 41.13 deg | 86.55, 87.96, 89.08, 86.13 | G |
-| stability_cmfb2 | at least 45 deg | 84.29 deg | ss_cold | 39.29 deg | 84.74, 84.77, 84.29, 85.14 | G |
-| startup | at most 30 mV | 11.24 mV | ff_cold | 18.76 mV | 5.07, 7.09, 10.27, 11.24 | G |
-| logic_bench | 0 failures | 0 | one run | 0 | seqbench | G |
-| logic_reset | 0 unknown outputs | 0 | one run | 0 | seqbench | G |
-| flow_violations | 0 | 0 | slow and fast | 0 | | G, flow |
-| slack_slow | at least 0 ns | 0.270 ns | slow | 0.270 ns | hold; setup over 386 ns | G, flow |
-| slack_fast | at least 0 ns | 0.114 ns | fast | 0.114 ns | hold; setup over 386 ns | G, flow |
+| snr | at least 78 dB | 80.225 dB | ss_hot | 2.225 dB | 81.10, 80.225, 81.09, 80.84 | K, model |
+| dr | at least 81 dB | 86.56 dB | ss_hot | 5.56 dB | 87.04, 86.56, 87.69, 87.31 | K, model |
+| dr_stretch | at least 83 dB | 86.56 dB | ss_hot | 3.56 dB | as dr | K, model |
+| snr_m2p5_stretch | at least 80 dB | 81.66 dB | ss_hot | 1.66 dB | 82.13, 81.66, 82.31, 82.98 | K, model |
+| noise | at most 20 uVrms | 14.05 uVrms | ss_hot only | 5.95 uVrms | estimate, ss_hot only | K, noise |
+| swing1 | at most 0.6 Vref | 0.469 Vref | ff_cold | 0.131 Vref | 0.469, 0.468, 0.468, 0.469 | K, swing |
+| swing2 | at most 0.6 Vref | 0.211 Vref | tt | 0.389 Vref | 0.211, 0.208, 0.209, 0.206 | K, swing |
+| function | at most 3 counts | 1 count | every corner | 2 counts | 174 ones of 175 at each | K, swing |
+| agreement | at most 10% | 1.06% | ff_cold | 8.94 points | 0.97, 0.82, 0.74, 1.06 | K, swing |
+| selftest_pos | 77 to 83 | 80 | every corner | 3 counts | 80, 80, 80, 80 | K, selftest |
+| selftest_neg | 45 to 51 | 47 | every corner | 2 counts | 47, 47, 47, 47 | K, selftest |
+| selftest_pos_mismatch | 77 to 83 | 80 | every sample | 3 counts | samples 1 to 4 at tt: 80, 80, 80, 80 | K, selftest |
+| selftest_neg_mismatch | 45 to 51 | 47 | every sample | 2 counts | samples 1 to 4 at tt: 47, 47, 47, 47 | K, selftest |
+| transfer | at most 3 counts | 0 counts | tt only | 3 counts | 24, 48 and 72 ones | K, transfer |
+| ota1_gain | at least 60 dB | 73.35 dB | ss_hot | 13.35 dB | 81.99, 73.35, 80.11, 83.85 | K, ota1 (both configurations) |
+| supply | at most 250 uA | 100.7 uA | tt only | 149.3 uA | tt only | K, supply |
+| stability_ota1 | at least 60 deg | 76.90 deg | ff_cold | 16.90 deg | 77.98, 79.53, 79.89, 76.90 | K, stability |
+| stability_ota2 | at least 60 deg | 76.89 deg | ff_cold | 16.89 deg | 77.60, 78.19, 78.37, 76.89 | K, stability |
+| stability_cmfb1 | at least 45 deg | 86.13 deg | ff_cold | 41.13 deg | 86.55, 87.96, 89.08, 86.13 | K, stability |
+| stability_cmfb2 | at least 45 deg | 84.29 deg | ss_cold | 39.29 deg | 84.74, 84.77, 84.29, 85.14 | K, stability |
+| startup | at most 30 mV | 11.24 mV | ff_cold | 18.76 mV | 5.05, 7.15, 10.28, 11.24 | K, startup |
+| logic_bench | 0 failures | 0 | one run | 0 | | K, seqbench |
+| logic_reset | 0 unknown outputs | 0 | one run | 0 | | K, seqbench |
+| flow_violations | 0 | 0 | slow and fast | 0 | | K, flow |
+| slack_slow | at least 0 ns | 0.270 ns | slow | 0.270 ns | hold; setup over 386 ns | K, flow |
+| slack_fast | at least 0 ns | 0.114 ns | fast | 0.114 ns | hold; setup over 386 ns | K, flow |
 
 The runs behind the table:
 
-- G: the whole CI run (`.ci/run`, clean clone, empty HOME) of commit cc220e4, which brought in KLU, the
-  20 ns maximum step and the transfer bench of three runs. signoff/int1.toml ended SIGNOFF PASS (OTA1's gain
-  in the drawn block, zero DRC errors, LVS match, layout fault caught) and the unit tests passed. In
-  signoff/eucans.toml every row was met at every corner where its runs went through, but mismatch sample 2 of the self-test lost its operating
-  point under KLU (Design failures, Mismatch sample 2 lost its operating point under KLU), and two planted faults were not counted
-  (below), so that configuration ended SIGNOFF FAIL.
-- H: `signoff sim signoff/eucans.toml selftest -j 8` on the final decks, in which the self-test deck sets
-  KLU's pivot threshold: the four corners and the four fixed-seed mismatch samples, eight runs at once
-  (06:05 to 07:12, the first 43 minutes beside run G). All eight went through. The corners and samples 1, 3
-  and 4 gave the same counts as in G; sample 2, which had no value in G, gave 81 and 48.
-- The self-test's reset releases in H: VCMI within 0.46 to 0.96 mV of 0.3 V at the corners and 0.66 to
-  1.33 mV in the samples; both output common modes within 11.0 mV of VCM at ss_cold (integrator 1) and
-  within 3.9 mV everywhere else.
+- K: the whole CI run (`.ci/run`, clean clone, empty HOME) of the commit that put KLU's lowered pivot
+  threshold into the shared solver setting. The unit tests passed, and signoff/int1.toml (OTA1's gain in
+  the drawn block, zero DRC errors, LVS match, layout fault caught) and signoff/eucans.toml (every row at
+  every corner, the self-test in its four fixed-seed mismatch samples, three planted faults caught) both
+  ended SIGNOFF PASS. The self-test runs are driven by bist_seq in Icarus through d_cosim, which raised PASS
+  and DONE in every one.
+- The self-test's reset releases in K: VCMI within 0.39 to 2.18 mV of 0.3 V at the corners and 1.99 to
+  2.79 mV in the samples; both output common modes within 11.0 mV of VCM at ss_cold (integrator 1) and
+  within 3.7 mV everywhere else.
+- J, the CI run of the commit before it, whose self-test deck set that threshold on its own, gave the same
+  figures to the table's digits in every transistor row but startup (within 0.05 mV); the model rows moved by up to 0.14 dB, with
+  the same worst corners (Design failures, CI run J, and the pivot threshold moved into the shared setting).
 
 The model's parameters come from its own block benches at each corner (ss_hot, the worst corner of the model
 rows: OTA1 gain 73.4 dB, OTA2 gain 62.4 dB). The comparator noise is the scaling tool's 1 mV estimate, not a
 measurement.
 
-The planted faults, run by the faults check of G: bist_seq's +Vref/4 window made one count short was caught
-by logic_bench; group A's bottom plate strapped to group B in the layout script was caught by LVS in
-signoff/int1.toml. The OTA1 tail slipped to a tenth took snr to 64.9 dB at tt and 76.4 dB at ff_cold, and OTA2's
-CMFB references swapped took startup to 453 mV at tt and 403 mV at ss_hot, but each left two corners without a
-value (the model bench found no tone in a stuck loop; two faulted start-up runs stopped with time-step errors),
-so signoff did not count them as caught. Both are listed in signoff/pending (Design failures, Two planted
-faults not counted in the KLU commit's CI run).
+The planted faults, each a patch applied to a copy by the faults check of K, were all caught: bist_seq's
++Vref/4 window made one count short by logic_bench (132 failures); group A's bottom plate strapped to group
+B in the layout script by LVS in signoff/int1.toml; the OTA1 tail slipped to a tenth by snr (73.96 to
+76.54 dB at the four corners, worst at ss_hot, limit 78); and OTA2's CMFB references swapped by startup
+(378.4 to 494.1 mV at the four corners, worst at ff_cold, limit 30).
 
 ## Curves
 
 ![Integrator outputs at 0.75 FS, tt](swing_tt.png)
 
 The integrator outputs at a DC input of 0.75 of full scale after reset, from the swing bench at tt (1.2 V,
-27 C) in run G, with integrator 1 and the bias block extracted and every other block on its schematic. The
+27 C) in run K, with integrator 1 and the bias block extracted and every other block on its schematic. The
 dots are the settled samples just before ph1 and ph2 fall, which the swing rows take. The line is the whole
 waveform, whose spikes at the start of phase 2 come from the bottom plates stepping from the input to the DAC
 level before the output settles. The run printed settled peaks of 0.469 Vref on x1 and 0.211 Vref on x2, a
@@ -282,23 +279,16 @@ the device row below, under the routing channel, with the input pair in the midd
 ![Output spectrum at -5 dBFS, tt, model](model_spectrum_tt.png)
 
 The output spectrum of the model at -5 dBFS at tt, one seed of the four that the model bench averages
-(80.92 dB for this seed), from its record in run G (`python3 -m eucans.plots spectrum`). The dashed line is the 4 kHz band edge.
+(80.84 dB for this seed), from its record in run K (`python3 -m eucans.plots spectrum`). The dashed line is the 4 kHz band edge.
 
 ![SNR against input level, ss_hot, model](model_sweep_ss_hot.png)
 
 SNR against input level at ss_hot, the worst corner of the snr and dr rows, from the figures that the model
-bench printed in run G (`python3 -m eucans.plots sweep`). The dynamic range of 86.56 dB is read where a line
+bench printed in run K (`python3 -m eucans.plots sweep`). The dynamic range of 86.56 dB is read where a line
 of slope one through the small-signal points reaches 0 dB SNR.
 
 ## Not verified
 
-- No whole sign-off run of the final commit has been made. The table takes its figures from run G (the
-  whole CI run of the commit before it, which differs only in the self-test deck's pivot threshold and the
-  records) and its self-test rows from run H (the self-test bench at every corner and sample on the final
-  decks).
-- The self-test run by bist_seq through d_cosim went through at tt, ss_hot and ff_cold in an earlier
-  sign-off run and stopped at ss_cold with a time-step error; it has not been run with the present solver
-  setting, so the sign-off self-test drives TE, TP and RST from its own sources (signoff/pending).
 - Any change of the time grid can meet the NaN behind the time-step stops (Design failures, What the
   time-step stops are); every run listed here went through, but the cause is not removed.
 - The model counts its preset first decision inside the count window, one decision ahead of the
@@ -311,6 +301,8 @@ of slope one through the small-signal points reaches 0 dB SNR.
   block is simulated as its schematic with estimated wire loads.
 - Mismatch is run on 4 fixed-seed samples of the self-test at typical only. Offsets are not trimmed, and
   the model's offsets come from block benches without mismatch (zero within their resolution).
-- The crossings outside the sign-off corners were run once, by hand, outside CI.
+- The crossings outside the sign-off corners were run once, by hand, outside CI, with their own
+  configuration's solver setting, which does not lower KLU's pivot threshold.
 - The scaling comparison is on the ideal loop with computed noise, not on transistors.
+- The whole CI run takes longer than the 60 minutes of the EUCANS architecture's budget (signoff/pending).
 - No silicon exists, and nothing here is measured on a chip.

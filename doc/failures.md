@@ -463,3 +463,13 @@ It now stands in the configuration's [spice] options, so every run takes it. A c
 fault, the case that had stopped when that threshold was tried with a 20 ns step, went through with the
 shared setting and the start-up deck's 5 ns step (`signoff sim` of the start-up bench at ss_cold: 378.36 mV,
 378.4 without the threshold). The whole effect on the other rows is in the CI run that follows the change.
+
+That run (run K, `.ci/run` on a clean clone of the commit with the shared threshold, empty HOME, alone on the
+machine) ended SIGNOFF PASS for both configurations with the three faults of signoff/eucans.toml caught in
+336 s, in 61.9 minutes and 400.2 minutes of user CPU. Every self-test figure (counts and reset releases at
+the four corners and the four samples), the swing, stability, noise, transfer, supply and block rows came out
+as in run J but for the last printed digit; startup moved by under 0.05 mV (11.24 mV at ff_cold). The model
+rows moved by up to 0.14 dB, because the block benches' settling and offset figures move in their last
+digits and the seeded noise then meets another decision stream: snr 80.225 dB at ss_hot (80.261 in run J),
+snr_m2p5_stretch 81.66 dB (81.79), dr 86.56 dB (86.56). The curves in the datasheet were made again from
+run K. The CI time is over the budget still (61.9 minutes; no attempt was made at it in this change).
