@@ -123,7 +123,8 @@ Device evaluation takes about 80% of the time. The whole-circuit runs of one sig
 and one supply run of 24), and the faults check adds four faulted start-up runs.
 
 CI time: run K took 61.9 minutes on 8 cores (clean clone, empty HOME, alone on the machine; 6.7 hours of
-user CPU). Run J, the commit before it, took 64.2 minutes (6.8 hours of CPU). Run I, the same work
+user CPU). Run J, the commit before it, took 64.2 minutes (6.8 hours of CPU), and run L, on the commit
+that brought run K's figures into this README, 64.1 minutes with every figure as in run K. Run I, the same work
 as run J on the previous session's machine, took 105.6 minutes and 11.8 hours of CPU, so these figures
 depend on the machine as much as on the design. The specification runs take most of the time: in run K
 they took 55 minutes, the self-test runs 28 to 34 minutes each and the swing runs 19 to 21, and the faults

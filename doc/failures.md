@@ -473,3 +473,8 @@ rows moved by up to 0.14 dB, because the block benches' settling and offset figu
 digits and the seeded noise then meets another decision stream: snr 80.225 dB at ss_hot (80.261 in run J),
 snr_m2p5_stretch 81.66 dB (81.79), dr 86.56 dB (86.56). The curves in the datasheet were made again from
 run K. The CI time is over the budget still (61.9 minutes; no attempt was made at it in this change).
+
+Run L, `.ci/run` on a clean clone of the commit that took run K's figures into the README and datasheet (text
+and curves only), gave every figure of run K in every printed digit, the same three faults caught and SIGNOFF
+PASS for both configurations, in 64.1 minutes and 424.1 minutes of user CPU: the same work as run K took
+2.2 minutes longer, which is the spread of this machine's CI time.
