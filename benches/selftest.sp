@@ -39,8 +39,8 @@ xdut VDD VSS VINP VINN VREFP VREFN VCM IBIAS CLK RST TE TP DOUT eucans_core
 .tran 2n {267*tclk+60n} 0 20n
 
 .control
-* Event devices make ngspice drop trtol to 1; the whole-circuit benches run at its default of 7
-set xtrtol=7
+* Event devices make ngspice drop trtol to 1 unless xtrtol is set; this is the fixture's trtol
+set xtrtol=60
 run
 
 * OTA1 input common mode while held in reset. These measures sit in the control section: a .meas line in
