@@ -22,10 +22,12 @@ rtp TP VSS 1k
 xdut VDDC VSS VINP VINN VREFP VREFN VCM IBIAS CLK RST TE TP DOUT eucans_core
 
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm)
-* A 5 ns maximum step, where the other whole-circuit decks take 20 ns: during start-up the comparator can see
-* its inputs far from VCM and regenerate over a hundred nanoseconds, and steps of 10 to 20 ns through that
-* regeneration ended in a NaN solution (Design failures, Planted OTA2 fault stopped in a slow comparator)
-.tran 2n {27*tclk} 0 5n uic
+* A 10 ns maximum step, where the other whole-circuit decks take 20 ns: during start-up the comparator can see
+* its inputs far from VCM and regenerate over a hundred nanoseconds, past the clock's breakpoints, and with
+* 20 ns steps that regeneration still ended in a diverged Newton iteration in the planted OTA2 fault at
+* ss_cold (Design failures, Planted OTA2 fault stopped in a slow comparator, and Whole-circuit cost cut by a
+* third)
+.tran 2n {27*tclk} 0 10n uic
 
 * Output common modes at the end of phase 1, 16 cycles after the ramp ends
 .meas tran cm1 find par('(v(xdut.x1p)+v(xdut.x1n))/2-v(vcm)') at={27*tclk-10n}

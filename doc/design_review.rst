@@ -107,8 +107,11 @@ of the stopped decks. These faults were found, and the fixes are in the circuit 
        rows and the planted OTA2 fault stay open. The ff_cold start-up deck goes through with reltol 1e-4.
      - blocks selftest and startup at two corners
      - One solver setting for every run in the sign-off configuration (Gear, reltol 1e-4, 10 pA, 50 uV, a
-       1 Tohm shunt). CPU is won back in the netlist: a wide switch is one device with fingers.
-     - every whole-circuit run at every corner and mismatch sample; CPU per cycle in the README
+       1 Tohm shunt). CPU is won back in the netlist: a wide switch is one device with fingers. Later the
+       stops were traced to a Newton iteration that diverges on a long step across a phase edge, and the
+       bench clock carries breakpoints after each edge, with trtol 60 for the whole-circuit decks.
+     - every whole-circuit run at every corner and mismatch sample, and the self-test on two shifted
+       time grids; CPU per cycle in the README
    * - 12
      - Every whole-circuit operating point fails gmin stepping, because the CMFB control nodes have no DC
        path. Each run starts somewhere else (OTA1's output common mode at 0.24 V at tt and 1.07 V in

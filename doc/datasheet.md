@@ -205,57 +205,71 @@ the worst corner. Open items, with their reasons, are in signoff/pending.
 
 | Row | Limit | Worst figure | Worst corner | Margin | Figures at tt, ss_hot, ss_cold, ff_cold | Run |
 |---|---|---|---|---|---|---|
-| snr | at least 78 dB | 80.225 dB | ss_hot | 2.225 dB | 81.10, 80.225, 81.09, 80.84 | K, model |
-| dr | at least 81 dB | 86.56 dB | ss_hot | 5.56 dB | 87.04, 86.56, 87.69, 87.31 | K, model |
-| dr_stretch | at least 83 dB | 86.56 dB | ss_hot | 3.56 dB | as dr | K, model |
-| snr_m2p5_stretch | at least 80 dB | 81.66 dB | ss_hot | 1.66 dB | 82.13, 81.66, 82.31, 82.98 | K, model |
-| noise | at most 20 uVrms | 14.05 uVrms | ss_hot only | 5.95 uVrms | estimate, ss_hot only | K, noise |
-| swing1 | at most 0.6 Vref | 0.469 Vref | ff_cold | 0.131 Vref | 0.469, 0.468, 0.468, 0.469 | K, swing |
-| swing2 | at most 0.6 Vref | 0.211 Vref | tt | 0.389 Vref | 0.211, 0.208, 0.209, 0.206 | K, swing |
-| function | at most 3 counts | 1 count | every corner | 2 counts | 174 ones of 175 at each | K, swing |
-| agreement | at most 10% | 1.06% | ff_cold | 8.94 points | 0.97, 0.82, 0.74, 1.06 | K, swing |
-| selftest_pos | 77 to 83 | 80 | every corner | 3 counts | 80, 80, 80, 80 | K, selftest |
-| selftest_neg | 45 to 51 | 47 | every corner | 2 counts | 47, 47, 47, 47 | K, selftest |
-| selftest_pos_mismatch | 77 to 83 | 80 | every sample | 3 counts | samples 1 to 4 at tt: 80, 80, 80, 80 | K, selftest |
-| selftest_neg_mismatch | 45 to 51 | 47 | every sample | 2 counts | samples 1 to 4 at tt: 47, 47, 47, 47 | K, selftest |
-| transfer | at most 3 counts | 0 counts | tt only | 3 counts | 24, 48 and 72 ones | K, transfer |
-| ota1_gain | at least 60 dB | 73.35 dB | ss_hot | 13.35 dB | 81.99, 73.35, 80.11, 83.85 | K, ota1 (both configurations) |
-| supply | at most 250 uA | 100.7 uA | tt only | 149.3 uA | tt only | K, supply |
-| stability_ota1 | at least 60 deg | 76.90 deg | ff_cold | 16.90 deg | 77.98, 79.53, 79.89, 76.90 | K, stability |
-| stability_ota2 | at least 60 deg | 76.89 deg | ff_cold | 16.89 deg | 77.60, 78.19, 78.37, 76.89 | K, stability |
-| stability_cmfb1 | at least 45 deg | 86.13 deg | ff_cold | 41.13 deg | 86.55, 87.96, 89.08, 86.13 | K, stability |
-| stability_cmfb2 | at least 45 deg | 84.29 deg | ss_cold | 39.29 deg | 84.74, 84.77, 84.29, 85.14 | K, stability |
-| startup | at most 30 mV | 11.24 mV | ff_cold | 18.76 mV | 5.05, 7.15, 10.28, 11.24 | K, startup |
-| logic_bench | 0 failures | 0 | one run | 0 | | K, seqbench |
-| logic_reset | 0 unknown outputs | 0 | one run | 0 | | K, seqbench |
-| flow_violations | 0 | 0 | slow and fast | 0 | | K, flow |
-| slack_slow | at least 0 ns | 0.270 ns | slow | 0.270 ns | hold; setup over 386 ns | K, flow |
-| slack_fast | at least 0 ns | 0.114 ns | fast | 0.114 ns | hold; setup over 386 ns | K, flow |
+| snr | at least 78 dB | 80.225 dB | ss_hot | 2.225 dB | 81.10, 80.225, 81.09, 80.84 | N, model |
+| dr | at least 81 dB | 86.56 dB | ss_hot | 5.56 dB | 87.04, 86.56, 87.69, 87.31 | N, model |
+| dr_stretch | at least 83 dB | 86.56 dB | ss_hot | 3.56 dB | as dr | N, model |
+| snr_m2p5_stretch | at least 80 dB | 81.66 dB | ss_hot | 1.66 dB | 82.13, 81.66, 82.31, 82.98 | N, model |
+| noise | at most 20 uVrms | 14.05 uVrms | ss_hot only | 5.95 uVrms | estimate, ss_hot only | N, noise |
+| swing1 | at most 0.6 Vref | 0.469 Vref | ff_cold | 0.131 Vref | 0.469, 0.468, 0.468, 0.469 | N, swing |
+| swing2 | at most 0.6 Vref | 0.214 Vref | ff_cold | 0.386 Vref | 0.205, 0.208, 0.209, 0.214 | N, swing |
+| function | at most 3 counts | 1 count | every corner | 2 counts | 174 ones of 175 at each | N, swing |
+| agreement | at most 10% | 1.06% | ff_cold | 8.94 points | 0.97, 0.82, 0.74, 1.06 | N, swing |
+| selftest_pos | 77 to 83 | 80 | every corner | 3 counts | 80, 80, 80, 80 | N, selftest |
+| selftest_neg | 45 to 51 | 47 | every corner | 2 counts | 47, 47, 47, 47 | N, selftest |
+| selftest_pos_mismatch | 77 to 83 | 80 | every sample | 3 counts | samples 1 to 4 at tt: 80, 80, 80, 80 | N, selftest |
+| selftest_neg_mismatch | 45 to 51 | 47 | every sample | 2 counts | samples 1 to 4 at tt: 47, 47, 47, 47 | N, selftest |
+| transfer | at most 3 counts | 0 counts | tt only | 3 counts | 24, 48 and 72 ones | N, transfer |
+| ota1_gain | at least 60 dB | 73.35 dB | ss_hot | 13.35 dB | 81.99, 73.35, 80.11, 83.85 | N, ota1 (both configurations) |
+| supply | at most 250 uA | 100.7 uA | tt only | 149.3 uA | tt only | N, supply |
+| stability_ota1 | at least 60 deg | 76.90 deg | ff_cold | 16.90 deg | 77.98, 79.53, 79.89, 76.90 | N, stability |
+| stability_ota2 | at least 60 deg | 76.89 deg | ff_cold | 16.89 deg | 77.60, 78.19, 78.37, 76.89 | N, stability |
+| stability_cmfb1 | at least 45 deg | 86.13 deg | ff_cold | 41.13 deg | 86.55, 87.96, 89.08, 86.13 | N, stability |
+| stability_cmfb2 | at least 45 deg | 84.29 deg | ss_cold | 39.29 deg | 84.74, 84.77, 84.29, 85.14 | N, stability |
+| startup | at most 30 mV | 12.71 mV | ff_cold | 17.29 mV | 5.12, 7.12, 10.59, 12.71 | N, startup |
+| logic_bench | 0 failures | 0 | one run | 0 | | N, seqbench |
+| logic_reset | 0 unknown outputs | 0 | one run | 0 | | N, seqbench |
+| flow_violations | 0 | 0 | slow and fast | 0 | | N, flow |
+| slack_slow | at least 0 ns | 0.270 ns | slow | 0.270 ns | hold; setup over 386 ns | N, flow |
+| slack_fast | at least 0 ns | 0.114 ns | fast | 0.114 ns | hold; setup over 386 ns | N, flow |
 
 The runs behind the table:
 
-- K: the whole CI run (`.ci/run`, clean clone, empty HOME) of the commit that put KLU's lowered pivot
-  threshold into the shared solver setting. The unit tests passed, and signoff/int1.toml (OTA1's gain in
-  the drawn block, zero DRC errors, LVS match, layout fault caught) and signoff/eucans.toml (every row at
-  every corner, the self-test in its four fixed-seed mismatch samples, three planted faults caught) both
-  ended SIGNOFF PASS. The self-test runs are driven by bist_seq in Icarus through d_cosim, which raised PASS
-  and DONE in every one.
-- The self-test's reset releases in K: VCMI within 0.39 to 2.18 mV of 0.3 V at the corners and 1.99 to
-  2.79 mV in the samples; both output common modes within 11.0 mV of VCM at ss_cold (integrator 1) and
-  within 3.7 mV everywhere else.
-- J, the CI run of the commit before it, whose self-test deck set that threshold on its own, gave the same
-  figures to the table's digits in every transistor row but startup (within 0.05 mV); the model rows moved by up to 0.14 dB, with
-  the same worst corners (Design failures, CI run J, and the pivot threshold moved into the shared setting).
+- N: the whole CI run (`taskset -c 0,1 bash .ci/run`, so on 2 of the 8 cores, clean clone, empty HOME,
+  alone on the machine) of the commit that put the clock breakpoints and trtol 60 into the bench fixture.
+  The unit tests passed, and signoff/int1.toml (OTA1's gain in the drawn block, zero DRC errors, LVS match,
+  layout fault caught) and signoff/eucans.toml (every row at every corner, the self-test in its four
+  fixed-seed mismatch samples, three planted faults caught) both ended SIGNOFF PASS. The self-test runs are
+  driven by bist_seq in Icarus through d_cosim, which raised PASS and DONE in every one.
+- The self-test's reset releases in N: VCMI within 0.49 to 2.18 mV of 0.3 V at the corners and 1.93 to
+  2.84 mV in the samples; both output common modes within 11.04 mV of VCM at ss_cold (integrator 1) and
+  within 3.8 mV everywhere else.
+
+The change from run K, the CI run before the whole-circuit cost was cut, in every transistor row that the
+setting can move, against a tenth of the row's margin in run K. The model, noise, ota1 and stability rows
+come from block benches that keep their own setting, and came out as in run K in every printed digit.
+
+| Row | Run K | Run N | Change | A tenth of the margin |
+|---|---|---|---|---|
+| swing1 (worst, ff_cold) | 0.469 Vref | 0.469 Vref | under 0.001 Vref | 0.013 Vref |
+| swing2 (worst) | 0.211 Vref at tt | 0.214 Vref at ff_cold (0.206 in run K) | +0.008 Vref at ff_cold | 0.039 Vref |
+| function | 1 count at every corner | 1 count at every corner | none | |
+| agreement (worst, ff_cold) | 1.06% | 1.06% | under 0.01 points | 0.89 points |
+| selftest_pos and selftest_pos_mismatch | 80 everywhere | 80 everywhere | none | |
+| selftest_neg and selftest_neg_mismatch | 47 everywhere | 47 everywhere | none | |
+| transfer | 24, 48 and 72 ones | 24, 48 and 72 ones | none | |
+| supply | 100.71 uA | 100.71 uA | under 0.01 uA | 14.9 uA |
+| startup (worst, ff_cold) | 11.24 mV | 12.71 mV | +1.47 mV (ss_cold +0.31, tt +0.07, ss_hot -0.03) | 1.88 mV |
+| planted OTA2 fault, startup | 378.4 to 494.1 mV | 378.8 to 494.2 mV | under 0.5 mV | caught at every corner |
 
 The model's parameters come from its own block benches at each corner (ss_hot, the worst corner of the model
 rows: OTA1 gain 73.4 dB, OTA2 gain 62.4 dB). The comparator noise is the scaling tool's 1 mV estimate, not a
 measurement.
 
-The planted faults, each a patch applied to a copy by the faults check of K, were all caught: bist_seq's
+The planted faults, each a patch applied to a copy by the faults check of N, were all caught: bist_seq's
 +Vref/4 window made one count short by logic_bench (132 failures); group A's bottom plate strapped to group
 B in the layout script by LVS in signoff/int1.toml; the OTA1 tail slipped to a tenth by snr (73.96 to
 76.54 dB at the four corners, worst at ss_hot, limit 78); and OTA2's CMFB references swapped by startup
-(378.4 to 494.1 mV at the four corners, worst at ff_cold, limit 30).
+(378.8 to 494.2 mV at the four corners, worst at ff_cold, limit 30).
 
 ## Curves
 
@@ -289,8 +303,10 @@ of slope one through the small-signal points reaches 0 dB SNR.
 
 ## Not verified
 
-- Any change of the time grid can meet the NaN behind the time-step stops (Design failures, What the
-  time-step stops are); every run listed here went through, but the cause is not removed.
+- A Newton iteration that diverges on a long step across a phase edge ends a run with a time-step stop
+  (Design failures, What the time-step stops are). The breakpoints that the bench clock carries after each
+  edge make such a step rare, and every run listed here went through, but the hazard is not removed, and
+  any change of the time grid can meet it.
 - The model counts its preset first decision inside the count window, one decision ahead of the
   transistors. The totals and the swing agreement are not affected, but the decision streams are shifted
   by one.
@@ -304,5 +320,5 @@ of slope one through the small-signal points reaches 0 dB SNR.
 - The crossings outside the sign-off corners were run once, by hand, outside CI, with their own
   configuration's solver setting, which does not lower KLU's pivot threshold.
 - The scaling comparison is on the ideal loop with computed noise, not on transistors.
-- The whole CI run takes longer than the 60 minutes of the EUCANS architecture's budget (signoff/pending).
+- The whole CI run after the cost cut was measured on 2 cores only, not against the 60 minutes on 8 cores of the EUCANS architecture's budget (signoff/pending).
 - No silicon exists, and nothing here is measured on a chip.

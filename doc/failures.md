@@ -327,22 +327,103 @@ the change), start-up at tt 5.07 mV (5.05 mV before).
 
 ## What the time-step stops are
 
-With `set ngdebug`, a stopped run prints "non-convergence, node ibias is nan" before "timestep too small":
-Newton's solution is NaN at every node at once, and ngspice retries each shorter step from that NaN iterate,
-so every retry fails until the step is too small; ibias is only the first node of the matrix. This was seen
-on the trtol 20 start-up deck at tt (stops at 14.65 us) and on a supply copy at reltol 1e-3 and trtol 2
-(stops at 6.84 us). The latter ran again with floating-point invalid-operation traps (a preloaded trap
-handler that logs each trapping instruction, then lets it complete): the operating point raised about
-1.43 million invalid operations inside the kit's PSP 103 and r3_cmc models (results they discard; they pass
-silently in a normal run), the transient raised none for 7 cycles, and at the stop the first one was the
-logarithm of PSP 103's flicker-noise term (PSP103_module.include, line 2782), called with an argument that
-was already NaN. A logarithm that returned a finite value for such arguments (preloaded, in a copy only)
-left the stop at the same instant. So the NaN does not come from an arithmetic operation of the transient:
-it enters a device evaluation from stored values. Where it is stored is not found. The kit's own PSP 103
-source compiled here by OpenVAF gives another time grid, and the 9 loosened 8-cycle copies run with it went
-through, as did 8 of the same 9 with the kit's binary (the ninth is the stop above), so that comparison
-proves nothing. The setting keeps the truncation-error control that carried every whole-circuit run of the
-drawn-integrator landing's sign-off run, and any change of the time grid can still meet a stop.
+The stops are a Newton iteration that diverges, not a value read from memory. We traced the short copy that
+stops: the start-up deck at tt with trtol 20 in place of 7, which stops at 22.46 us, 2.7 ns after the 23rd
+falling clock edge, after about 104 s of CPU. A small OSDI library that wraps the kit's psp103.osdi (in a
+folder outside the project, never committed) called the real model unchanged and logged, for every Newton
+iteration near the stop, every node voltage that ngspice handed the devices and every PSP 103 input or output
+that was not finite. With it loaded the run stopped at the same instant on the same grid.
+
+| Point | Time | Step | Newton iterations |
+|---|---|---|---|
+| rejected by the truncation error | 22.464111 us | 1.091 ns | 5, converged |
+| last accepted | 22.4637475 us | 0.727 ns | 5 |
+| the failing attempt | 22.4648886 us | 1.141 ns | 101, NaN from iteration 66 |
+| each retry | from 22.46389 us down | 0.143 ns, then an eighth each time | 101, NaN from iteration 1 |
+
+The 1.14 ns step crosses the falling edge of ph1 inside clkgen. The RC node p1_ra ramps through the threshold
+of its inverter within the step, so ph1 and ph1b flip in iterations 2 to 5, and the comparator's StrongARM
+reset and its SR latch, which ph1 clocks, must switch in the same solve. Newton cycles there for about 55
+iterations (the comparator's clkg node swings to -5.9 V, set to -74 V, a and b to 16 V) without settling. At
+iteration 60 the latch output db jumps to 429 V, the error reaches the core rail through the deck's 1 ohm
+supply resistor (43 V) and then every node, growing two to three decades an iteration up to about 1e8 V. At
+iteration 65 the inputs are still finite, and PSP 103 returns NaN first in xdut.xint2.xsxcp1.xmn1 and then in
+xsxip1.xmn1, a square root of a negative number at those biases; iteration 66 is NaN at every node. So the two
+switches of integrator 2 are where the NaN first shows, not where it starts: up to iteration 59 botxp, x1p
+and vcm stay within 20 mV of their accepted values, and ph2d never switches.
+
+Two properties of the simulator let one bad step end the run. The kit's PSP 103 never asks for the voltage
+limiting that ngspice's own MOS models apply (every logged evaluation returned no limiting flag), so nothing
+bounds a Newton update. And ngspice retries a failed step from the last iterate, the NaN one, because an OSDI
+device takes its terminal voltages from the previous solution rather than from a prediction, so every retry
+fails until the step is too small. The transient iteration limit does not help: ngspice raises any limit
+below 100 to 100 (itl4 of 3, 5 and 10 and itl1 of 30 gave the same grid and the same stop), while the
+iterate was still finite at iteration 10.
+
+The cause is in the step, not in a node of the design. What can be done in the benches is to keep a long step
+from crossing the phase edges: the flat breakpoints that the bench clock now carries after each edge (Whole-
+circuit cost cut by a third). They do not remove the hazard. A copy with breakpoints every 2 ns and trtol 40
+still stopped in the faulted start-up run at ss_hot, 11.8 ns after a rising clock edge, where the comparator
+regenerates slowly from inputs far from VCM. Any change of the time grid can still meet such a stop, so the
+setting is kept only because every whole-circuit run of the sign-off went through with it.
+
+## Whole-circuit cost cut by a third
+
+With ngspice's accounting on the 24-cycle supply deck at tt, 88% of the transient is device evaluation, and
+a cycle takes about 850 time points (14,567 accepted, 5,806 rejected, 72,347 Newton iterations in all). Nine
+tenths of the accepted points sit within 25 ns of a clock edge, 30 to 45 points in each nanosecond where
+ph1, ph1d, ph2 or ph2d switch, and between the edges the step is at its 20 ns maximum. So the cost is in
+resolving the digital edges to reltol 1e-4 and trtol 7, and only the truncation control can win it back. Each
+loosening either failed to win a third or met a stop (What the time-step stops are), until the bench clock
+carried breakpoints of its own after each edge.
+
+Attempts, each on copies of the decks at tt unless a corner is named. The CPU figures are from batches of six
+to sixteen runs at once on the eight cores, so only figures of one batch are compared.
+
+| Change | Figure | Used |
+|---|---|---|
+| reltol 1e-3 | -42% CPU on the supply copy; the start-up runs at tt and ff_cold stopped (18.56 and 24.42 us) | no |
+| reltol 1e-3 with trtol 3, reltol 3e-4, trtol 20, trapezoidal rule | -33%, -22%, -21% and -21% on the supply copy | no, under a third or stopping before (trtol 20) |
+| trapezoidal rule with trtol 20 | -43% on the supply copy; the start-up runs at tt, ss_hot and ff_cold stopped (14.17, 21.49 and 13.67 us) | no |
+| trtol 40, 60 and 100 with Gear | -25%, stopped at 13.67 us, and -54% on the supply copy | no |
+| flat clock vertices (breakpoints) every 1 ns for 23 ns after each edge, trtol 7 | +8% Newton iterations on the supply copy | with a looser trtol only |
+| the same vertices with trtol 20, 40 and 60 | the stopping start-up copy of trtol 20 went through (4.97 mV), and so did the supply copy at trtol 60 that had stopped; -17%, -31% and -38% Newton iterations on the supply copy | no, a vertex every nanosecond costs too many points |
+| vertices every 2 ns for 23 ns, trtol 60 | -40% CPU and -40% Newton iterations on the supply copy (93.7 s against 156.7 s, 100.708 against 100.712 uA); the start-up runs at the four corners, healthy and with the OTA2 fault, went through: 5.03, 7.10, 10.58 and 12.70 mV healthy (5.05, 7.15, 10.28 and 11.24 in run K), 453.6, 403.1, 378.8 and 494.1 mV faulted | yes |
+| vertices every 2 ns for 15 ns, trtol 40; every 4 ns, trtol 40 | -37% and -30% on the supply copy | no: every 2 ns at trtol 40 stopped the faulted start-up run at ss_hot (13.20 us) |
+| vertices every 3 ns, trtol 100 | -49% on the supply copy; the faulted start-up run at ff_cold stopped (14.65 us) and the healthy one moved to 19.05 mV | no |
+| vertices every 2 ns with reltol 1e-3, or with the trapezoidal rule at trtol 40 | -48% and -51% on the supply copy | not screened at the corners |
+
+| start-up deck with a 10 or 20 ns maximum step in place of 5 ns, with the vertices and trtol 60 | Newton iterations -9% and -14% at tt; at 20 ns the faulted start-up run at ss_cold stopped (20.10 us), at 10 ns all eight start-up runs went through: 5.12, 7.12, 10.59 and 12.71 mV healthy, 453.7, 403.1, 378.8 and 494.2 mV faulted | 10 ns |
+
+The kept setting is the bench fixture's: the clock as a repeated piecewise-linear source with the same 1 ns
+edges and flat vertices every 2 ns up to 23 ns after each edge, and trtol 60 for every whole-circuit deck
+(the self-test deck sets xtrtol to the same value, because its event devices would otherwise drop trtol to 1),
+with a 10 ns maximum step in the start-up deck in place of 5 ns. The block benches keep trtol 7. Runs with this setting are recorded below.
+
+CPU per cycle at tt before and after, in paired runs of the sign-off decks on this machine, each alone on it,
+one after the other (user CPU of ngspice; the self-test, swing and transfer decks cut to their first 40
+cycles, the transfer deck at +0.5 FS):
+
+| Bench at tt | Cycles run | CPU before | CPU after | Per cycle before | Per cycle after | Change |
+|---|---|---|---|---|---|---|
+| supply | 24 (whole deck) | 137.3 s | 80.9 s | 5.72 s | 3.37 s | -41% |
+| startup | 27 (whole deck) | 152.5 s | 86.4 s | 5.65 s | 3.20 s | -43% |
+| selftest | first 40 of 267 | 277.2 s | 179.6 s | 6.93 s | 4.49 s | -35% |
+| swing | first 40 of 204 | 247.9 s | 142.6 s | 6.20 s | 3.56 s | -42% |
+| transfer | first 40 of 100, at +0.5 FS | 246.3 s | 131.0 s | 6.16 s | 3.27 s | -47% |
+
+Run M checked the setting on every deck before CI: `signoff run -j 8 signoff/eucans.toml` on a work tree of
+the commit (with no shared folder beside it, so the lock was not compared), with two copies of the self-test
+deck at tt whose clock starts 0.1 and 0.3 ns later running beside it. The machine's Python had no scipy when
+it started (.ci/run installs it), so the swing, model and noise benches failed on the import and were run
+again with `signoff sim signoff/eucans.toml swing model noise` once requirements.txt was installed. Every
+whole-circuit run went through at every corner and sample, and no log holds "Timestep too small" or "gmin
+stepping failed". The self-test gave 80 and 47 ones with PASS and DONE high at the four corners and in the
+four samples, and so did both shifted copies. Transfer 0, supply 100.708 uA, start-up (at its 5 ns step then) 5.03,
+7.10, 10.58 and 12.70 mV, swing1 0.469 Vref (ff_cold), swing2 0.214 Vref (ff_cold), function 1 count and agreement 1.06% at
+worst, and the model, noise, ota1 and stability rows as in run K. The faults check caught the OTA2 fault
+(378.8 to 494.1 mV) and the sequencer fault; it did not count the OTA1 tail fault, because snr had failed
+without it on the missing scipy, and the model benches behind that row do not include the fixture.
 
 ## Mismatch sample 2 lost its operating point under KLU
 
