@@ -150,12 +150,17 @@ The whole-circuit runs of one sign-off run come to 3,384 cycles (eight self-test
 of 204, three transfer levels of 100, four start-up runs of 27 and one supply run of 24), and the faults
 check adds four faulted start-up runs.
 
-CI time: before the cut, run K took 61.9 minutes on 8 cores
+CI time: run N, the whole CI run of the commit with this setting on 2 of the 8 cores (`taskset -c 0,1 bash
+.ci/run`, so signoff ran two jobs at a time; clean clone, empty HOME, alone on the machine), took 109.2
+minutes and 3.58 hours of user CPU (make test: 6,550 s wall, 12,880 s user and 83 s system CPU, as .ci/run
+printed them). That is under CI's 120 minutes but over the 100 minutes that the EUCANS architecture aims at
+on 2 cores. The specification runs took 102 minutes of it, the eight self-test runs about 15.5 minutes each,
+and the faults check 5.5. Before the cut, run K took 61.9 minutes on 8 cores
 (clean clone, empty HOME, alone on the machine; 6.7 hours of user CPU), and runs J and L of the same work
 64.2 and 64.1 minutes. Run I, the same work as run J, took 105.6 minutes and 11.8 hours of CPU on another
 machine, so these figures depend on the machine as much as on the design. The budget is the EUCANS
 architecture's 60 minutes on 8 cores and under 100 on 2; CI's limit is 120. The item is open in
-signoff/pending, since no run on 8 cores has been made after the cut.
+signoff/pending, since run N missed the 2-core aim and no run on 8 cores has been made after the cut.
 
 ## Using it
 

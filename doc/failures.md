@@ -425,6 +425,15 @@ worst, and the model, noise, ota1 and stability rows as in run K. The faults che
 (378.8 to 494.1 mV) and the sequencer fault; it did not count the OTA1 tail fault, because snr had failed
 without it on the missing scipy, and the model benches behind that row do not include the fixture.
 
+Run N, `taskset -c 0,1 bash .ci/run` on a clean clone of the commit with the 10 ns start-up step (empty HOME,
+CI=true, alone on the machine, so signoff ran two jobs at a time on 2 cores): green, with SIGNOFF PASS for
+signoff/int1.toml and signoff/eucans.toml, 200 unit tests passed, the three planted faults of
+signoff/eucans.toml caught (sequencer window 132 failures, OTA1 tail snr 73.96 to 76.54 dB, OTA2 CMFB
+startup 378.8 to 494.2 mV) and the layout fault caught by LVS. Every figure came out as in run M and the
+start-up screen, and no log holds "Timestep too small" or "gmin stepping failed". make test took 6,550 s wall
+and 12,880 s of user CPU, 109.2 minutes against the architecture's aim of under 100 minutes on 2 cores, so
+the CI time stays open; the eight self-test runs (2,136 of the 3,384 cycles) took about 15.5 minutes each.
+
 ## Mismatch sample 2 lost its operating point under KLU
 
 In the whole CI run of the commit that brought KLU in (cc220e4, clean clone), mismatch sample 2 of the
