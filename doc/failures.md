@@ -412,6 +412,10 @@ cycles, the transfer deck at +0.5 FS):
 | swing | first 40 of 204 | 247.9 s | 142.6 s | 6.20 s | 3.56 s | -42% |
 | transfer | first 40 of 100, at +0.5 FS | 246.3 s | 131.0 s | 6.16 s | 3.27 s | -47% |
 
+The self-test pair is the smallest cut. A second pair of the same two 40-cycle decks, each run on a core of
+its own while run N used two others, gave 239.6 s before and 135 s after (-44%), so figures of single
+runs on this machine spread by 15 to 25% between conditions.
+
 Run M checked the setting on every deck before CI: `signoff run -j 8 signoff/eucans.toml` on a work tree of
 the commit (with no shared folder beside it, so the lock was not compared), with two copies of the self-test
 deck at tt whose clock starts 0.1 and 0.3 ns later running beside it. The machine's Python had no scipy when
