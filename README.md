@@ -68,7 +68,7 @@ the worst corner. Open items, with their reasons, are in signoff/pending.
 The runs behind the table:
 
 - N: the whole CI run (`taskset -c 0,1 bash .ci/run`, so on 2 of the 8 cores, clean clone, empty HOME,
-  alone on the machine) of the commit that put the clock breakpoints and trtol 60 into the bench fixture.
+  alone on the machine) of the commit with the clock breakpoints, trtol 60 and the 10 ns start-up step.
   The unit tests passed, and signoff/int1.toml (OTA1's gain in the drawn block, zero DRC errors, LVS match,
   layout fault caught) and signoff/eucans.toml (every row at every corner, the self-test in its four
   fixed-seed mismatch samples, three planted faults caught) both ended SIGNOFF PASS. The self-test runs are

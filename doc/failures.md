@@ -370,8 +370,8 @@ setting is kept only because every whole-circuit run of the sign-off went throug
 ## Whole-circuit cost cut by a third
 
 With ngspice's accounting on the 24-cycle supply deck at tt, 88% of the transient is device evaluation, and
-a cycle takes about 850 time points (14,567 accepted, 5,806 rejected, 72,347 Newton iterations in all). Nine
-tenths of the accepted points sit within 25 ns of a clock edge, 30 to 45 points in each nanosecond where
+a cycle takes about 850 time points (14,567 accepted, 5,806 rejected, 72,347 Newton iterations in all). Nearly nine
+tenths of the accepted points (548 of 627 a cycle) sit within 25 ns of a clock edge, 30 to 45 points in each nanosecond where
 ph1, ph1d, ph2 or ph2d switch, and between the edges the step is at its 20 ns maximum. So the cost is in
 resolving the digital edges to reltol 1e-4 and trtol 7, and only the truncation control can win it back. Each
 loosening either failed to win a third or met a stop (What the time-step stops are), until the bench clock
