@@ -75,13 +75,19 @@ sim:
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-layout: build/layout/int1.gds build/layout/bias.gds
+layout: build/layout/int1.gds build/layout/bias.gds build/layout/int2.gds
 
 build/layout/int1.gds: layout/int1.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/int1.tcl </dev/null >int1.log 2>&1
 	@test -s $@ || { tail -20 build/layout/int1.log; echo "magic wrote no GDS for int1"; exit 1; }
+
+build/layout/int2.gds: layout/int2.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/int2.tcl </dev/null >int2.log 2>&1
+	@test -s $@ || { tail -20 build/layout/int2.log; echo "magic wrote no GDS for int2"; exit 1; }
 
 build/layout/bias.gds: layout/bias.tcl
 	@mkdir -p build/layout
@@ -90,18 +96,21 @@ build/layout/bias.gds: layout/bias.tcl
 	@test -s $@ || { tail -20 build/layout/bias.log; echo "magic wrote no GDS for bias"; exit 1; }
 
 # Drawn blocks extracted by signoff, with each transistor's fingers joined again into one device
-DRAWN := int1 bias
+DRAWN := int1 bias int2
 
 extracted: $(DRAWN:%=build/extracted/%_joined.spice)
 
-build/extracted/%_joined.spice: build/layout/%.gds $(NETLISTS) spice/int1.spice layout/extract.toml eucans/fingers.py
+build/extracted/%_joined.spice: build/layout/%.gds $(NETLISTS) spice/int1.spice spice/int2.spice layout/extract.toml eucans/fingers.py
 	signoff extract layout/extract.toml $*
 	$(PYTHON) -m eucans.fingers build/extracted/$*.spice $@
 
 # Picture for the documents, from KLayout's Python module
-layout-picture: doc/int1_layout.png
+layout-picture: doc/int1_layout.png doc/int2_layout.png
 
 doc/int1_layout.png: build/layout/int1.gds layout/picture.py
+	$(LAYOUT_PYTHON) layout/picture.py $< $@
+
+doc/int2_layout.png: build/layout/int2.gds layout/picture.py
 	$(LAYOUT_PYTHON) layout/picture.py $< $@
 
 clean:

@@ -143,8 +143,15 @@ proc mos {name type finger length fingers x y {vias 0} {gate_vias 100}} {
         }
     }
 
-    # Narrow fingers take their via near the top, clear of the gate line
-    set middle [expr {$y + $below + ($finger < 1.0 ? $finger - 0.17 : $finger / 2.0)}]
+    # Narrow fingers take their via near the top, clear of the gate line. Fingers of 1 to 1.42 um take it
+    # low instead, because a Metal2 stack in the middle would touch the grown gate pads above it.
+    if {$finger < 1.0} {
+        set middle [expr {$y + $below + $finger - 0.17}]
+    } elseif {$finger < 1.42} {
+        set middle [expr {$y + $below + $finger - 0.71}]
+    } else {
+        set middle [expr {$y + $below + $finger / 2.0}]
+    }
     return [dict create x0 $x x1 [expr {$x + 1.02 + $fingers * $pitch}] y0 $y y1 $y1 \
         strips $strips gates $gates middle $middle \
         gate_bottom [expr {$y + 0.37}] gate_top [expr {$y1 - 0.37}]]
@@ -152,4 +159,69 @@ proc mos {name type finger length fingers x y {vias 0} {gate_vias 100}} {
 
 proc height {finger} {
     return [expr {$finger + 1.18}]
+}
+
+# Transmission gate: PMOS over NMOS on shared drops, NMOS gate and body on the left, PMOS ones on the right
+proc tgate {name nfinger pfinger length fingers x top a b en enb} {
+    set p [mos ${name}_p pmos $pfinger $length $fingers $x [expr {$top - [height $pfinger]}]]
+    set n [mos ${name}_n nmos $nfinger $length $fingers $x \
+        [expr {[dict get $p y0] - 1.2 - [height $nfinger]}]]
+    set k 0
+    foreach strip [dict get $n strips] {
+        sd_stack $strip [dict get $n middle]
+        sd_stack $strip [dict get $p middle]
+        drop [expr {$k % 2 ? $b : $a}] $strip [dict get $n middle]
+        incr k
+    }
+    gate_line [dict get $n gates] [dict get $n gate_bottom] [expr {$x - 0.6}] $en
+    gate_line [dict get $p gates] [dict get $p gate_bottom] [expr {[dict get $p x1] + 0.6}] $enb
+    body_stack $x [dict get $n y1] vss
+    body_stack [dict get $p x1] [dict get $p y1] vdd
+    return [dict get $p x1]
+}
+
+proc single {name type width length fingers x top drain gate source body} {
+    set finger [expr {double($width) / $fingers}]
+    if {$fingers == 1 && $finger < 1.0} {
+        return [narrow $name $type $finger $length $x $top $drain $gate $source $body]
+    }
+    set m [mos $name $type $finger $length $fingers $x [expr {$top - [height $finger]}]]
+    set k 0
+    foreach strip [dict get $m strips] {
+        sd_stack $strip [dict get $m middle]
+        drop [expr {$k % 2 ? $drain : $source}] $strip [dict get $m middle]
+        incr k
+    }
+    gate_line [dict get $m gates] [dict get $m gate_bottom] [expr {$x - 0.6}] $gate
+    body_stack [dict get $m x1] [dict get $m y1] $body
+    return [dict get $m x1]
+}
+
+# A finger too narrow for a via beside its gate pads: source and drain leave sideways, the gate goes straight up
+proc narrow {name type finger length x top drain gate source body} {
+    set m [mos $name $type $finger $length 1 $x [expr {$top - [height $finger]}]]
+    lassign [dict get $m strips] left right
+    set y [expr {[dict get $m y0] + 0.59 + $finger / 2.0}]
+    set x1 [dict get $m x1]
+    set gate_x [lindex [dict get $m gates] 0]
+    rect m2 [expr {$gate_x - 0.105}] [expr {[dict get $m y0] - 0.2}] [expr {$gate_x + 0.105}] [dict get $m gate_bottom]
+    square via1 $left $y 0.2
+    square via1 $right $y 0.2
+    rect m2 [expr {$x - 0.8}] [expr {$y - 0.1}] [expr {$left + 0.15}] [expr {$y + 0.1}]
+    rect m2 [expr {$right - 0.15}] [expr {$y - 0.1}] [expr {$x1 + 0.8}] [expr {$y + 0.1}]
+    square via2 [expr {$x - 0.6}] $y 0.2
+    square via2 [expr {$x1 + 0.6}] $y 0.2
+    drop $source [expr {$x - 0.6}] $y
+    drop $drain [expr {$x1 + 0.6}] $y
+    square via2 $gate_x [dict get $m gate_top] 0.2
+    drop $gate $gate_x [dict get $m gate_top]
+    body_stack $x1 [dict get $m y1] $body
+    return $x1
+}
+
+# The poly contact's own Metal1 is too short for a via, so the pad grows towards the device
+proc gate_via {x y toward} {
+    set low [expr {$toward eq "up" ? 0.11 : 0.15}]
+    rect m1 [expr {$x - 0.2}] [expr {$y - $low}] [expr {$x + 0.2}] [expr {$y + 0.26 - $low}]
+    square via1 $x $y 0.2
 }

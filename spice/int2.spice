@@ -128,16 +128,4 @@ xron outn vcm rst rstb vdd vss tgate
 xrsp sump vcmi rst rstb vdd vss tgate
 xrsn sumn vcmi rst rstb vdd vss tgate
 
-* Estimated wire loads
-cwsp sump vss 15f
-cwsn sumn vss 15f
-cwtp topp vss 15f
-cwtn topn vss 15f
-cwxp botxp vss 10f
-cwxn botxn vss 10f
-cwrp botrp vss 10f
-cwrn botrn vss 10f
-cwop outp vss 40f
-cwon outn vss 40f
-
 .ends int2

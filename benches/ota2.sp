@@ -1,0 +1,65 @@
+* OTA2 DC gain in integrator 2, held in phase 2 with the DAC at +Vref
+
+vdd VDD 0 {vdd}
+vss VSS 0 0
+vbench bench 0 1.2
+ibias bench IBIAS 5u
+rbias bench IBIAS 10meg
+vcmsrc VCM 0 0.6
+vrpsrc VREFP 0 0.85
+vrnsrc VREFN 0 0.35
+
+* Static phase-2 controls
+vhi hi 0 {vdd}
+vlo lo 0 0
+
+xbias IBIAS VCM vcmi vbp1 vbpc1 vbnc1 vbn1 vbp2 vbpc2 vbnc2 vbn2 VDD VSS bias
+xint2 VCM VCM VREFP VREFN VCM vcmi outp outn lo hi hi lo
++ lo hi hi lo hi lo lo hi lo hi
++ vbp2 vbpc2 vbnc2 vbn2 VDD VSS int2
+.include ../spice/int2.spice
+
+* DC-only paths to the summing nodes and the CMFB control node, which only capacitors reach in a static phase.
+* The summing nodes follow VCMI plus half the output difference, offset by dm times the sign, so the output
+* difference follows -dm times the sign while the OTA sees its own input error. The CMFB node sits as far
+* from vbn2 as the output common mode sits from VCM, as the switched capacitors leave it.
+vdm dm 0 0
+vsign sign 0 1
+esp fsp 0 vol='v(vcmi)+0.5*(v(outp)-v(outn))+0.5*v(dm)*v(sign)'
+esn fsn 0 vol='v(vcmi)-0.5*(v(outp)-v(outn))-0.5*v(dm)*v(sign)'
+lsp fsp xint2.sump 1e12
+lsn fsn xint2.sumn 1e12
+ecm fcm 0 vol='v(vbn2)+0.5*(v(outp)+v(outn))-v(VCM)'
+lcm fcm xint2.xota.cmc 1e12
+
+* The OTA's input error is tens of microvolts, so this deck keeps tighter tolerances than the shared setting.
+.options reltol=1e-6 vntol=1e-9
+
+* Gain is the lowest incremental gain d(out)/d(in) over +-0.3 V of output difference (0.6 Vref). Each side is
+* swept outward from zero, because a sweep that starts at a large output finds a false operating point.
+.control
+foreach side 1 -1
+  alter vsign dc = $side
+  dc vdm 0 1 0.0025
+  let out = -$side*(v(outp)-v(outn))
+  let in = v(xint2.sumn)-v(xint2.sump)
+  let gain = db(abs(deriv(out)/deriv(in)))
+  meas dc sweep_at_edge when out=0.3
+  meas dc side_gain_db min gain to=$&sweep_at_edge
+  meas dc gain_at_edge find gain at=$&sweep_at_edge
+  if gain_at_edge < side_gain_db
+    let side_gain_db = gain_at_edge
+  end
+end
+
+* lower of the two sides
+let gain_zero_db = dc1.gain[1]
+let gain_db = dc1.side_gain_db
+if dc2.side_gain_db < gain_db
+  let gain_db = dc2.side_gain_db
+end
+let out_cm = 0.5*(dc1.v(outp)[0]+dc1.v(outn)[0])
+print gain_zero_db gain_db out_cm
+.endc
+
+.end
