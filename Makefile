@@ -75,7 +75,7 @@ sim:
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-layout: build/layout/int1.gds build/layout/bias.gds
+layout: build/layout/int1.gds build/layout/bias.gds build/layout/comparator.gds
 
 build/layout/int1.gds: layout/int1.tcl
 	@mkdir -p build/layout
@@ -89,8 +89,14 @@ build/layout/bias.gds: layout/bias.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bias.tcl </dev/null >bias.log 2>&1
 	@test -s $@ || { tail -20 build/layout/bias.log; echo "magic wrote no GDS for bias"; exit 1; }
 
+build/layout/comparator.gds: layout/comparator.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/comparator.tcl </dev/null >comparator.log 2>&1
+	@test -s $@ || { tail -20 build/layout/comparator.log; echo "magic wrote no GDS for comparator"; exit 1; }
+
 # Drawn blocks extracted by signoff, with each transistor's fingers joined again into one device
-DRAWN := int1 bias
+DRAWN := int1 bias comparator
 
 extracted: $(DRAWN:%=build/extracted/%_joined.spice)
 
@@ -99,9 +105,12 @@ build/extracted/%_joined.spice: build/layout/%.gds $(NETLISTS) spice/int1.spice 
 	$(PYTHON) -m eucans.fingers build/extracted/$*.spice $@
 
 # Picture for the documents, from KLayout's Python module
-layout-picture: doc/int1_layout.png
+layout-picture: doc/int1_layout.png doc/comparator_layout.png
 
 doc/int1_layout.png: build/layout/int1.gds layout/picture.py
+	$(LAYOUT_PYTHON) layout/picture.py $< $@
+
+doc/comparator_layout.png: build/layout/comparator.gds layout/picture.py
 	$(LAYOUT_PYTHON) layout/picture.py $< $@
 
 clean:

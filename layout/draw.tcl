@@ -50,20 +50,24 @@ proc gate_line {gates y to net} {
     drop $net $to $y
 }
 
-# Channel of horizontal Metal4 buses, one a net, the first net of order on top; returns the channel's top
+# Channel of horizontal Metal4 buses, one a net, the first net of order on top; returns the channel's top.
+# An item of order may list several nets that share its track, each spanning only its own reaches.
 proc channel {order} {
     set track 1.2
     set bottom 1.5
     set index 0
-    foreach net [lreverse $order] {
-        set ::bus($net) [expr {$bottom + ($index + 0.5) * $track}]
+    foreach item [lreverse $order] {
+        foreach net $item {
+            set ::bus($net) [expr {$bottom + ($index + 0.5) * $track}]
+        }
         incr index
     }
     return [expr {$bottom + [llength $order] * $track}]
 }
 
-# Drops up to their bus on Metal3, feeds down to theirs on Metal5, and each bus from left to its last reach
-proc route {order left feed_width} {
+# Drops up to their bus on Metal3, feeds down to theirs on Metal5, and each bus from left to its last reach.
+# A net in spans gets a bus over its own reaches only, so mirrored nets get buses of equal length.
+proc route {order left feed_width {spans {}}} {
     foreach item $::drops {
         lassign $item net dx dy
         rect m3 [expr {$dx - 0.1}] [expr {$dy - 0.16}] [expr {$dx + 0.1}] [expr {$::bus($net) + 0.2}]
@@ -77,12 +81,18 @@ proc route {order left feed_width} {
         square via4 $fx $::bus($net) 0.2
         lappend reach($net) $fx
     }
-    foreach net $order {
+    foreach net [concat {*}$order] {
+        set y $::bus($net)
+        if {[lsearch $spans $net] >= 0} {
+            set low [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.3}]
+            set ::bus_left($net) $low
+            rect m4 $low [expr {$y - 0.3}] [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.3}] [expr {$y + 0.3}]
+            continue
+        }
         set xs [list $left [expr {$left + 1.0}]]
         if {[info exists reach($net)]} {
             lappend xs {*}$reach($net)
         }
-        set y $::bus($net)
         rect m4 [tcl::mathfunc::min {*}$xs] [expr {$y - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.3}]
     }
 }
@@ -91,7 +101,8 @@ proc route {order left feed_width} {
 proc labels {nets ports left} {
     foreach net $nets {
         set y $::bus($net)
-        box values [snap $left]um [snap [expr {$y - 0.3}]]um [snap [expr {$left + 0.6}]]um [snap [expr {$y + 0.3}]]um
+        set x [expr {[info exists ::bus_left($net)] ? $::bus_left($net) : $left}]
+        box values [snap $x]um [snap [expr {$y - 0.3}]]um [snap [expr {$x + 0.6}]]um [snap [expr {$y + 0.3}]]um
         label $net c m4
         if {[lsearch $ports $net] >= 0} {
             select area label
