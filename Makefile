@@ -38,7 +38,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Sign-off of each configuration over every corner; the last line of each run is its verdict
-CONFIGS := int1 eucans
+CONFIGS := int1 comparator eucans
 
 signoff: netlists extracted cosim
 	@mkdir -p build

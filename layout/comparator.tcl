@@ -55,7 +55,8 @@ set right_end {MPG1 MNG0 MNG1}
 
 # Channel tracks from the top. A pair shares its tracks, one net left and the other right of the axis.
 # The cross-coupled nets reach both sides, so each of them changes track at the axis (its right-hand
-# part is NET_r) and both nets of a pair see the same neighbours.
+# part is NET_r) and both nets of a pair see the same neighbours. clkg runs below those tracks, because a
+# clock drop beside a change of track couples more into one net of the pair than into the other.
 set order {clk clkn clkg_m vdd {a b_r} {b a_r} vss {qb q_r} {q qb_r} rst clkg tail {x y} {inp inn} {an bn}
     {set clr} {q_p qb_p} {q_n qb_n}}
 set crossed {a b q qb}
@@ -127,11 +128,9 @@ proc device {name x mirrored {centred 0}} {
             sd_stack $strip $middle
             drop $net $strip $middle
         }
+        gate_line [dict get $m gates] [dict get $m gate_bottom] $out $gate
         if {$centred} {
-            gate_line [dict get $m gates] [dict get $m gate_bottom] [expr {$x0 - 1.4}] $gate
-            gate_line [dict get $m gates] [dict get $m gate_bottom] [expr {$x1 + 1.4}] $gate
-        } else {
-            gate_line [dict get $m gates] [dict get $m gate_bottom] $out $gate
+            gate_line [dict get $m gates] [dict get $m gate_bottom] [expr {$x1 + 0.6}] $gate
         }
     }
     body_stack $corner [dict get $m y1] $body
@@ -181,7 +180,7 @@ foreach name $right_end {
     set x [expr {$x + [span $name] + $gap}]
 }
 
-# Channel tracks, one a net
+# A track for every net
 foreach net [lsort -unique [lmap item $drops {lindex $item 0}]] {
     if {[lsearch [concat {*}$order] $net] < 0} {
         error "net $net has no channel track"
