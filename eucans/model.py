@@ -159,10 +159,13 @@ def block_figures(header, netlist, folder, kelvin):
         text += "\n" + INT1.read_text()
         includes = [INT1]
     control = [("xint1.xota.cmc", "xint1." + noise.inner_node(text, "int1", "xota", "cmc"))]
+    # integrator 2 is flat too once drawn; its decks include the schematic otherwise
+    if "int2" in loops.subcircuits(text):
+        control.append(("xint2.xota.cmc", "xint2." + noise.inner_node(text, "int2", "xota", "cmc")))
     figures = {}
 
     gain1, clip1, offset1 = ota_gain("ota1_gain", text, control, header, netlist, folder)
-    gain2, clip2, offset2 = ota_gain("ota2_gain", text, (), header, netlist, folder)
+    gain2, clip2, offset2 = ota_gain("ota2_gain", text, control, header, netlist, folder)
     figures.update(a1_db=gain1, range1_v=clip1, ota1_offset_v=offset1, a2_db=gain2, range2_v=clip2, ota2_offset_v=offset2)
 
     log = spicerun.run("capacitance", deck("capacitance", text, control), folder, header, netlist)
