@@ -49,7 +49,12 @@ def logic_high(wave):
 
 
 def count_windows(waves, cycles, clock="v(clk)", reset="v(rst)", data="v(dout)"):
-    """Ones of data at the first cycles falling clock edges of each stretch with reset low.
+    """Ones of data at the first cycles falling clock edges of each stretch with reset low."""
+    return [int(np.sum(bits)) for bits in window_decisions(waves, cycles, clock, reset, data)]
+
+
+def window_decisions(waves, cycles, clock="v(clk)", reset="v(rst)", data="v(dout)"):
+    """Data as 0 and 1 at the first cycles falling clock edges of each stretch with reset low.
 
     A stretch starts at the first falling edge after reset falls and ends before reset rises again (or at the
     end of the run). A data sample within 20 % of the supply around mid-rail is undecided and fails.
@@ -75,7 +80,7 @@ def count_windows(waves, cycles, clock="v(clk)", reset="v(rst)", data="v(dout)")
         undecided = np.abs(levels - high / 2) < 0.2 * high
         if undecided.any():
             raise MeasureError(f"data is undecided ({levels[undecided][0]:.3f} V) at {inside[undecided][0]:.6g} s")
-        counts.append(int(np.sum(levels > high / 2)))
+        counts.append((levels > high / 2).astype(int))
     return counts
 
 

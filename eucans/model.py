@@ -74,6 +74,36 @@ def capacitor_counts(netlist_text):
     return counts
 
 
+def group_a_share(netlist_text, unit_farad):
+    """Group A's share of Cs1 as the top plate sees it, the mean of both sides.
+
+    A drawn integrator 1 adds the wiring between each group's bottom-plate route and the top plate (extracted
+    capacitors between the two nets), and that wiring samples and delivers charge as the group's capacitors
+    do, so it counts in the test charge and in the DAC alike.
+    """
+    cells = loops.subcircuits(netlist_text)
+    if "int1" not in cells:
+        raise loops.NetlistError("the netlist has no .subckt int1")
+    counts = capacitor_counts(netlist_text)
+    shares = []
+    for side in "pn":
+        wiring = {"a": 0.0, "b": 0.0}
+        for line in cells["int1"][1]:
+            words = line.split()
+            if len(words) >= 4 and words[0][0] in "cC" and "=" not in words[3]:
+                pair = {words[1].lower(), words[2].lower()}
+                for group in wiring:
+                    if pair == {f"top{side}", f"bot{group}{side}"}:
+                        try:
+                            wiring[group] += float(re.sub(r"(?i)f$", "e-15", words[3]))
+                        except ValueError:
+                            raise loops.NetlistError(f"{words[0]} in int1 has no capacitance value: {words[3]}") from None
+        group_a = counts["group_a"] * unit_farad + wiring["a"]
+        group_b = counts["group_b"] * unit_farad + wiring["b"]
+        shares.append(group_a / (group_a + group_b))
+    return sum(shares) / 2
+
+
 def ota_gain(name, netlist_text, control, header, netlist, folder):
     log = spicerun.run(name, deck(name, netlist_text, control), folder, header, netlist)
     return noise.measure_value(log, "gain_db", name), noise.measure_value(log, "clip_v", name), noise.measure_value(log, "offset_v", name)
@@ -170,6 +200,7 @@ def block_figures(header, netlist, folder, kelvin):
     summing1, summing2 = noise.measure_value(log, "sum1_farad", "capacitance"), noise.measure_value(log, "sum2_farad", "capacitance")
     counts = capacitor_counts(text)
     figures.update({f"{name}_units": value for name, value in counts.items()})
+    figures["test_share"] = group_a_share(text, unit1)
     figures.update(unit1_ff=unit1 * 1e15, unit2_ff=unit2 * 1e15, summing1_pf=summing1 * 1e12, summing2_pf=summing2 * 1e12)
 
     spicerun.run("comparator_offset", deck("comparator_offset", text), folder, header, netlist)
@@ -197,7 +228,7 @@ def parameters(figures, comparator_vrms=None):
     values = {
         "VREF": REFERENCE, "FS": SAMPLE_RATE, "TEMP_C": figures["temp_c"],
         "CS1": cs1, "CI1": ci1, "CP1": figures["summing1_pf"] * 1e-12 - cs1 - ci1,
-        "TEST_SHARE": figures["group_a_units"] / figures["cs1_units"],
+        "TEST_SHARE": figures["test_share"],
         "GAIN1": 10 ** (figures["a1_db"] / 20), "SETTLE1": figures["settle1"], "RANGE1": figures["range1_v"],
         # the OTA needs offset_v across its inputs for zero output, which the integrator sees as -offset_v
         "OFFSET1": -figures["ota1_offset_v"],
@@ -249,26 +280,27 @@ def parameter_text(values, noise_scale=1.0, seed=SEED):
 class Simulator:
     """The model and its testbench compiled once into a folder, then run with plusargs."""
 
-    def __init__(self, folder, values=None, noise_scale=1.0, simulator="verilator", seed=SEED):
+    def __init__(self, folder, values=None, noise_scale=1.0, simulator="verilator", seed=SEED, testbench=TESTBENCH,
+                 top="model_tb", sources=()):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.kind = simulator
         include = self.folder / "model_parameters.svh"
         include.write_text(parameter_text({} if values is None else values, noise_scale, seed))
-        sources = sorted(SOURCES.glob("*.sv"))
-        if not sources:
+        models = sorted(SOURCES.glob("*.sv"))
+        if not models:
             raise ModelError(f"no model sources in {SOURCES}")
-        files = [str(TESTBENCH)] + [str(path) for path in sources]
+        files = [str(testbench)] + [str(path) for path in list(sources) + models]
         if simulator == "verilator":
             build = self.folder / "verilator"
             shutil.rmtree(build, ignore_errors=True)
             command = ["verilator", "--binary", "--timing", "--build-jobs", "1", "-Wno-fatal", "-Wno-lint",
-                       "-Wno-style", f"-I{self.folder}", "--top-module", "model_tb", "-Mdir", str(build),
-                       "-o", "model_tb"] + files
-            self.command = [str(build / "model_tb")]
+                       "-Wno-style", f"-I{self.folder}", "--top-module", top, "-Mdir", str(build),
+                       "-o", top] + files
+            self.command = [str(build / top)]
         elif simulator == "icarus":
-            image = self.folder / "model_tb.vvp"
-            command = ["iverilog", "-g2012", f"-I{self.folder}", "-s", "model_tb", "-o", str(image)] + files
+            image = self.folder / f"{top}.vvp"
+            command = ["iverilog", "-g2012", f"-I{self.folder}", "-s", top, "-o", str(image)] + files
             self.command = ["vvp", "-n", str(image)]
         else:
             raise ModelError(f"unknown simulator {simulator}")
@@ -290,15 +322,22 @@ class Simulator:
 
     def run(self, name, **plusargs):
         """Runs the testbench; returns the path of what it wrote and the ones it counted."""
+        out, text = self.record(name, **plusargs)
+        match = re.search(r"^ones = (\d+)$", text, re.M)
+        if not match:
+            raise ModelError(f"the {name} run of the model wrote no result")
+        return out, int(match[1])
+
+    def record(self, name, **plusargs):
+        """Runs the testbench; returns the path of what it wrote and what it printed."""
         out = self.folder / f"{name}.txt"
         for old in records(out):
             old.unlink(missing_ok=True)
         arguments = [f"+{key}={value}" for key, value in plusargs.items()] + [f"+out={out.name}"]
         text = self._call(self.command + arguments, name)
-        match = re.search(r"^ones = (\d+)$", text, re.M)
-        if not match or not out.exists():
+        if not out.exists():
             raise ModelError(f"the {name} run of the model wrote no result")
-        return out, int(match[1])
+        return out, text
 
 
 def records(path):

@@ -64,29 +64,6 @@ def test_combine_recovers_loop_gain_with_loading():
         assert loops.combine(voltage_ratio, current_ratio) == pytest.approx(expected, rel=1e-9)
 
 
-NETLIST = """.subckt amp inp inn outp outn vdd vss
-XM1 outp cmc vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
-XM2 outn cmc vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
-XC1 outp cmc cap_cmim w=5u l=5u m=1
-XM3 cmc inp vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
-.ends
-"""
-
-
-def test_open_cmfb_moves_only_gates():
-    text = loops.open_cmfb(NETLIST, "amp")
-    assert text.startswith(".subckt amp_open inp inn outp outn vdd vss cmc cmc_gate\n")
-    assert "XM1 outp cmc_gate vss vss" in text and "XM2 outn cmc_gate vss vss" in text
-    assert "XC1 outp cmc cap_cmim" in text and "XM3 cmc inp vss" in text
-
-
-def test_open_cmfb_without_the_node_fails():
-    with pytest.raises(loops.NetlistError, match="no transistor gate"):
-        loops.open_cmfb(NETLIST.replace("cmc", "ctl"), "amp")
-    with pytest.raises(loops.NetlistError, match="no .subckt"):
-        loops.open_cmfb(NETLIST, "other")
-
-
 CELLS = """.subckt top a b vdd vss
 xamp sum b out vdd vss amp
 xsw a sum vdd vss switch
@@ -105,8 +82,8 @@ XMS x vdd y vss sg13_lv_nmos w=1u l=1u ng=1 m=1
 def test_open_gate_follows_the_hierarchy_to_the_gate():
     text = loops.open_gate(CELLS, "top", "sum")
     assert ".subckt top_open a b vdd vss sum sum_gate\n" in text
-    assert "xamp sum b out vdd vss sum_gate amp_inp_open" in text
-    assert ".subckt amp_inp_open inp inn out vdd vss inp_gate\n" in text
+    assert "xamp sum b out vdd vss sum_gate top_amp_inp_open" in text
+    assert ".subckt top_amp_inp_open inp inn out vdd vss inp_gate\n" in text
     assert "XM1 d1 inp_gate tail vdd" in text and "XM2 out inn tail vdd" in text
     # a subcircuit that only passes the net through a channel is left alone
     assert "xsw a sum vdd vss switch" in text and "switch_" not in text
@@ -126,6 +103,69 @@ def test_open_gate_without_a_gate_fails():
         loops.open_gate(CELLS, "other", "sum")
     with pytest.raises(loops.NetlistError, match="more than one port"):
         loops.open_gate(CELLS.replace("xamp sum b out", "xamp sum sum out"), "top", "sum")
+
+
+# an OTA inside an integrator, as a hierarchy and as the same circuit flat
+
+HIERARCHY = """.subckt integ in out vdd vss
+xamp sum out vdd vss amp
+xrst out mid rst rstb vdd vss switch
+C1 sum out 1p
+.ends integ
+.subckt amp inn out vdd vss
+XM1 out bias vdd vdd sg13_lv_pmos w=1u l=1u
+XM2 out inn ctl vss sg13_lv_nmos w=1u l=1u
+XM3 ctl ctl vss vss sg13_lv_nmos w=1u l=1u
+XC2 out ctl cap_cmim w=5u l=5u
+.ends amp
+.subckt switch x y en enb vdd vss
+XMS x en y vss sg13_lv_nmos w=1u l=1u
+.ends switch
+"""
+
+FLAT = """.subckt integ in out vdd vss
+X1 out xamp_bias vdd vdd sg13_lv_pmos w=1u l=1u
+X2 out sum xamp_ctl vss sg13_lv_nmos w=1u l=1u
+X3 xamp_ctl xamp_ctl vss vss sg13_lv_nmos w=1u l=1u
+X4 out xamp_ctl cap_cmim w=5u l=5u
+X5 out rst mid vss sg13_lv_nmos w=1u l=1u
+C1 sum out 1p
+Cw1 out xamp_ctl 2f
+.ends integ
+"""
+
+
+def test_open_nets_splits_an_output_and_an_inner_gate_in_a_hierarchy():
+    text, ports = loops.open_nets(HIERARCHY, "integ", [("out", "channel"), ("xamp.ctl", "gate")])
+    assert ports == ["out_drive", "xamp_ctl", "xamp_ctl_gate"]
+    assert ".subckt integ_open in out vdd vss out_drive xamp_ctl xamp_ctl_gate\n" in text
+    assert "xamp sum out vdd vss out_drive xamp_ctl xamp_ctl_gate integ_amp_out_ctl_open" in text
+    assert ".subckt integ_amp_out_ctl_open inn out vdd vss out_drive ctl ctl_gate\n" in text
+    # drains and sources move, the capacitor stays, and a gate moves only where it is cut by gate
+    assert "XM1 out_drive bias vdd vdd" in text and "XM2 out_drive inn ctl vss" in text
+    assert "XM3 ctl ctl_gate vss vss" in text and "XC2 out ctl cap_cmim" in text
+    assert "xrst out mid rst rstb vdd vss out_drive integ_switch_x_open" in text
+    assert "XMS x_drive en y vss" in text and "C1 sum out 1p" in text
+
+
+def test_open_nets_finds_the_same_terminals_flat():
+    text, ports = loops.open_nets(FLAT, "integ", [("out", "channel"), ("xamp_ctl", "gate")])
+    assert ports == ["out_drive", "xamp_ctl", "xamp_ctl_gate"]
+    assert ".subckt integ_open in out vdd vss out_drive xamp_ctl xamp_ctl_gate\n" in text
+    assert "X1 out_drive xamp_bias vdd vdd" in text and "X2 out_drive sum xamp_ctl vss" in text
+    assert "X5 out_drive rst mid vss" in text and "X3 xamp_ctl xamp_ctl_gate vss vss" in text
+    assert "X4 out xamp_ctl cap_cmim" in text and "Cw1 out xamp_ctl 2f" in text and "C1 sum out 1p" in text
+
+
+def test_open_nets_of_a_net_that_reaches_no_terminal_fails():
+    with pytest.raises(loops.NetlistError, match="no transistor drain or source in integ or under it is on sum"):
+        loops.open_nets(HIERARCHY, "integ", [("sum", "channel")])
+    with pytest.raises(loops.NetlistError, match="no transistor gate"):
+        loops.open_nets(FLAT, "integ", [("out", "gate")])
+    with pytest.raises(loops.NetlistError, match="not 'drain'"):
+        loops.open_nets(FLAT, "integ", [("out", "drain")])
+    with pytest.raises(loops.NetlistError, match="no .subckt"):
+        loops.open_nets(FLAT, "other", [("out", "channel")])
 
 
 # the ota1 bench's measurement, on a stand-in whose gain falls as o/A0 + k o^3 on each side

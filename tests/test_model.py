@@ -171,6 +171,25 @@ def test_capacitor_counts_of_the_schematic_are_the_plan():
     assert (counts["cs1"], counts["ci1"], counts["group_a"]) == (plan["int1"]["cs"], plan["int1"]["ci"], plan["int1"]["group_a"])
 
 
+def test_group_a_share_counts_the_wiring_to_the_top_plate():
+    flat = (CASES / "model_int1_flat.spice").read_text()
+    assert model.group_a_share(flat, 250e-15) == pytest.approx(0.25, abs=1e-12)
+    # 50 fF from botap and 25 fF from botbn to their top plates: (550 / 2050 + 500 / 2025) / 2
+    wired = flat.replace(".ends", "Cw1 botap topp 50f\nCw2 topn botbn 2.5e-14\nCw3 botap vss 80f\n.ends")
+    expected = (550 / 2050 + 500 / 2025) / 2
+    assert model.group_a_share(wired, 250e-15) == pytest.approx(expected, rel=1e-9)
+    swapped = flat.replace(".ends", "Cw1 botan topn 50f\nCw2 topp botbp 2.5e-14\n.ends")
+    assert model.group_a_share(swapped, 250e-15) == pytest.approx(expected, rel=1e-9)
+
+
+def test_group_a_share_without_integrator_1_or_with_a_garbled_value_fails():
+    with pytest.raises(loops.NetlistError, match="no .subckt int1"):
+        model.group_a_share(".subckt int2 a\n.ends\n", 250e-15)
+    garbled = (CASES / "model_int1_flat.spice").read_text().replace(".ends", "Cw1 botap topp lots\n.ends")
+    with pytest.raises(loops.NetlistError, match="no capacitance value"):
+        model.group_a_share(garbled, 250e-15)
+
+
 def test_integrator_without_its_n_side_capacitor_fails():
     with pytest.raises(loops.NetlistError, match="n side"):
         model.capacitor_counts((CASES / "model_int1_one_side.spice").read_text())
@@ -244,7 +263,7 @@ def test_settling_run_without_reset_release_fails():
 
 def block_figures(**changes):
     figures = {"unit1_ff": 250.0, "unit2_ff": 50.0, "cs1_units": 8, "ci1_units": 56, "group_a_units": 2,
-               "cx2_units": 7, "cr2_units": 2, "ci2_units": 35, "summing1_pf": 18.3, "summing2_pf": 2.35,
+               "test_share": 0.26, "cx2_units": 7, "cr2_units": 2, "ci2_units": 35, "summing1_pf": 18.3, "summing2_pf": 2.35,
                "a1_db": 80.0, "settle1": 1e-5, "range1_v": 0.69, "ota1_offset_v": 1e-4,
                "a2_db": 60.0, "settle2": 2e-5, "range2_v": 0.66, "ota2_offset_v": -2e-4,
                "comparator_threshold_up_uv": 30.0, "comparator_threshold_down_uv": 10.0,
@@ -257,7 +276,7 @@ def test_parameters_from_block_figures():
     values = model.parameters(block_figures(), comparator_vrms=1e-3)
     assert values["CS1"] == pytest.approx(2e-12) and values["CI1"] == pytest.approx(14e-12)
     assert values["CP1"] == pytest.approx(2.3e-12) and values["CP2"] == pytest.approx(0.1e-12)
-    assert values["TEST_SHARE"] == 0.25
+    assert values["TEST_SHARE"] == 0.26
     assert values["GAIN1"] == pytest.approx(1e4) and values["GAIN2"] == pytest.approx(1e3)
     assert values["OFFSET1"] == pytest.approx(-1e-4) and values["OFFSET2"] == pytest.approx(2e-4)
     assert values["OFFSET_COMP"] == pytest.approx(-20e-6)

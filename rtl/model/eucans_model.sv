@@ -70,11 +70,13 @@ module eucans_model #(
     // test levels and reset, latched as swdec latches them
     logic test_enable;
     logic test_positive;
+    logic reset_integrators;
     logic reset_held;
 
     initial begin
         test_enable = 1'b0;
         test_positive = 1'b0;
+        reset_integrators = 1'b1;
         reset_held = 1'b1;
     end
 
@@ -83,7 +85,10 @@ module eucans_model #(
         test_positive <= tp;
     end
 
-    always @(negedge clk) reset_held <= rst;
+    // RST passes a phase-2 latch and then a phase-1 latch, so the integrators leave reset at the first rising
+    // clk after RST moves, wherever in the cycle it moves, and the comparator's preset follows in phase 2
+    always @(posedge clk) reset_integrators <= rst;
+    always @(negedge clk) reset_held <= reset_integrators;
 
     // noise sources
     real noise_cs1, noise_ota1, noise_cx2, noise_cr2, noise_comp;
@@ -107,10 +112,10 @@ module eucans_model #(
     assign charge2 = CX2 * (x1 + noise_cx2) - CR2 * (v + noise_cr2) + (CX2 + CR2) * OFFSET2;
 
     model_integrator #(.CI(CI1), .CS(CS1), .CP(CP1), .GAIN(GAIN1), .SETTLE(SETTLE1), .RANGE(RANGE1))
-        integrator1 (.clk(clk), .rst(rst), .charge(charge1), .x(x1));
+        integrator1 (.clk(clk), .rst(reset_integrators), .charge(charge1), .x(x1));
 
     model_integrator #(.CI(CI2), .CS(CX2 + CR2), .CP(CP2), .GAIN(GAIN2), .SETTLE(SETTLE2), .RANGE(RANGE2))
-        integrator2 (.clk(clk), .rst(rst), .charge(charge2), .x(x2));
+        integrator2 (.clk(clk), .rst(reset_integrators), .charge(charge2), .x(x2));
 
     model_comparator #(.OFFSET(OFFSET_COMP))
         comparator (.clk(clk), .rst(reset_held), .x(x2), .noise(noise_comp), .d(dout));
