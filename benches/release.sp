@@ -13,8 +13,8 @@ rclk clk_src clk 50
 xclk clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd vss clkgen
 
 * RST released at 0.2, 1, 3, 6 and 20 ns after the 50 % point of CLK's fall, in cycles 4, 10, 16, 22 and 28,
-* with a 0.2 ns edge as the kit inverter on the sequencer's pin gives; asserted again in phase 2, three
-* cycles after each release
+* with a 0.2 ns edge as the kit inverter on the sequencer's pin gives. It is asserted again in phase 2,
+* three cycles after each release.
 .param fall=0.5n
 .func release(cycle, delay) {cycle*period + fall + delay - 0.1n}
 .func again(cycle) {(cycle + 3)*period + half/2}

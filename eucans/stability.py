@@ -38,12 +38,11 @@ def control_node(netlist, cell):
     cells = loops.subcircuits(netlist)
     if cell not in cells:
         raise loops.NetlistError(f"the netlist has no .subckt {cell}")
-    ports, body = cells[cell]
-    hierarchy = [words[0] for words in (line.split() for line in body)
-                 if loops.instance(words, cells)[0] and loops.instance(words, cells)[0].startswith("ota")]
+    children = [(words[0], loops.instance(words, cells)[0]) for words in (line.split() for line in cells[cell][1])]
+    hierarchy = [name for name, child in children if child and child.startswith("ota")]
     if len(hierarchy) == 1:
         return f"{hierarchy[0].lower()}.cmc"
-    flat = {word.lower() for line in body if line.strip() and line.split()[0][0] in "xXmM"
+    flat = {word.lower() for line in cells[cell][1] if line.strip() and line.split()[0][0] in "xXmM"
             for word in line.split()[1:] if word.lower().endswith("_cmc")}
     if len(hierarchy) > 1 or len(flat) != 1:
         raise loops.NetlistError(f"{cell} has {len(hierarchy)} OTA instances and {len(flat)} nets ending in _cmc, not one")
@@ -70,7 +69,7 @@ def connections(phase, tag, inputs):
     return nets
 
 
-def instance(name, subckt, ports, nets, added, tag):
+def instance_line(name, subckt, ports, nets, added, tag):
     """An X line that ties every port by its name, and the added ports to the probe nodes of tag."""
     missing = [port for port in ports if port.lower() not in nets]
     if missing:
@@ -85,13 +84,11 @@ def deck(netlist, phase, form):
     lines = [f"* loop gains in phase {phase}"]
     body = []
     inputs = ("VCM", "VCM")
-    for cell, ota in INTEGRATORS.items():
-        tag = ota
+    for cell, tag in INTEGRATORS.items():
         name = f"{cell}{form}"
         text, added = opened(netlist, name)
         lines.append(text)
-        ports = cells[name][0]
-        body.append(instance(f"x{cell}", f"{name}_open", ports, connections(phase, tag, inputs), added, tag))
+        body.append(instance_line(f"x{cell}", f"{name}_open", cells[name][0], connections(phase, tag, inputs), added, tag))
         inputs = (f"{tag}_op", f"{tag}_on")
         for side in "pn":
             body += [f"vd{side}{tag} {tag}_o{side} {tag}_oa{side} dc 0 ac 0", f"id{side}{tag} 0 {tag}_oa{side} dc 0 ac 0"]
