@@ -38,7 +38,7 @@ def control_node(netlist, cell):
     cells = loops.subcircuits(netlist)
     if cell not in cells:
         raise loops.NetlistError(f"the netlist has no .subckt {cell}")
-    children = [(words[0], loops.instance(words, cells)[0]) for words in (line.split() for line in cells[cell][1])]
+    children = [(words[0], loops.instance(words, cells)[0]) for words in (line.split() for line in cells[cell][1]) if words]
     hierarchy = [name for name, child in children if child and child.startswith("ota")]
     if len(hierarchy) == 1:
         return f"{hierarchy[0].lower()}.cmc"

@@ -44,9 +44,9 @@ def test_figures_without_a_run_fail():
 
 
 def test_control_node_in_a_hierarchy_and_flat():
-    hierarchy = HIERARCHY.replace(" amp\n", " ota\n").replace(".subckt amp ", ".subckt ota ").replace(".ends amp", ".ends ota")
+    hierarchy = HIERARCHY.replace(" amp\n", " ota\n\n").replace(".subckt amp ", ".subckt ota ").replace(".ends amp", ".ends ota")
     assert stability.control_node(hierarchy, "integ") == "xamp.cmc"
-    assert stability.control_node(FLAT.replace("xamp_ctl", "xota_cmc"), "integ") == "xota_cmc"
+    assert stability.control_node(FLAT.replace("xamp_ctl", "xota_cmc").replace("C1 ", "\nC1 "), "integ") == "xota_cmc"
 
 
 def test_control_node_that_is_not_one_fails():
