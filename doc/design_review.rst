@@ -158,7 +158,95 @@ of the stopped decks. These faults were found, and the fixes are in the circuit 
        datasheet shows both references.
      - scaling tests of the second reference (closed-form capacitors, SNR on the floor, least total
        capacitance); output of ``python3 -m eucans.scaling``; datasheet, Capacitor scaling
+
+Review of the signed-off landing
+--------------------------------
+
+The signed-off design was read again as a whole: leaf netlists, benches, the model and its parameters, the
+sequencer, the layout script, the configurations and the pending list. The self-test waveform of a clean CI
+run was read at the reset release, and clkgen with swdec was run alone at ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - 17
+     - swdec re-timed RST through one latch, open while ph1 is high. bist_seq moves RST just after CLK falls,
+       when ph1 is still high for about 3 ns. In the sign-off self-test at tt RST fell 2.64 ns after CLK
+       and rsti 0.28 ns later, so the release slipped through the open latch in the last 0.1 ns of phase 1
+       instead of waiting for the next rising ph1. Which side of this race a release lands on depends on the
+       corner and on the sequencer's delay, and so do the first counted decision and the ideal count (80
+       from v[0..127], 79 from v[1..128]). On the old decoder at tt, the release bench saw rsti fall about
+       495 ns early for RST edges 0.2, 1 and 3 ns after CLK fell.
+     - one count of self-test margin, a corner-dependent release and a metastability risk
+     - A latch open in phase 2 now sits ahead of the ph1 latch, so rsti changes only after a rising ph1
+       whatever the sequencer's delay. The model latches RST the same way, and takes group A's test share
+       from the netlist that ran, wiring included.
+     - release bench at every corner, RST edges at 0.2, 1, 3, 6 and 20 ns after CLK falls (release_early
+       and release_delay rows); first_decisions row, the first 16 decisions of each self-test count
+       against the model's at tt; selftest rows
+   * - 18
+     - The stability bench built its own integrator around the schematic ota1 with estimated wire loads, so
+       stability_ota1 (76.90 deg) and stability_cmfb1 (86.13 deg) carried none of the 1,205 wiring
+       capacitors of the drawn integrator 1, while the README and the datasheet called every bench extracted.
+     - could hide a failure; two signed-off figures named the wrong source
+     - The loops are broken inside the integrator netlist that the bench's cells give (the extracted
+       integrator 1), at its outputs and at its CMFB control node. The same breaks in the schematics give
+       the figures again with _schematic, printed beside.
+     - stability rows at every corner on the extracted integrators; tests of the loop breaks on flat and
+       hierarchical netlists
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan for the work after sign-off (cost cut, integrator 2 and the comparator drawn, decimation filter,
+schematics redrawn) was read against the specification, the architecture and the landed project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The planted fault that swaps OTA2's CMFB references was a patch on the ota2 schematic, caught by
+       startup. Once integrator 2 is drawn every whole-circuit run simulates its extraction, so the
+       patched schematic would reach no run and the fault could not be caught.
+     - a planted fault that can't be caught
+     - The same slip is made in integrator 2's layout script as well as in the schematic, and built with the
+       extraction, as the OTA1 tail fault is.
+     - the fault's entry in the sign-off configuration, caught by the startup row at every corner
+   * - 20
+     - Finding 18 again for OTA2: once integrator 2 is drawn, stability_ota2 (76.89 deg) and
+       stability_cmfb2 (84.29 deg) would carry none of its wiring while every other bench simulates it
+       extracted.
+     - could hide a failure; figures named the wrong source
+     - The bench breaks OTA2's loops inside the extracted integrator 2, with the schematic figures beside.
+     - stability_ota2 and stability_cmfb2 rows at every corner on the extracted integrator 2
+
+Found while signing off
+-----------------------
+
+We found this fault ourselves, while planting the OTA1 tail fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
      - The real-number model moved each integrator by (1 - SETTLE) of its step, SETTLE being the output's
        miss at the normal end of phase 2. With OTA1's tail slipped to a tenth, that miss is 1.38 at ss_hot,
        so the modelled integrator 1 integrated with its sign reversed, the loop stuck at one level and the

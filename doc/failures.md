@@ -572,3 +572,87 @@ Run L, `.ci/run` on a clean clone of the commit that took run K's figures into t
 and curves only), gave every figure of run K in every printed digit, the same three faults caught and SIGNOFF
 PASS for both configurations, in 64.1 minutes and 424.1 minutes of user CPU: the same work as run K took
 2.2 minutes longer, which is the spread of this machine's CI time.
+
+## Reset released through the open phase-1 latch
+
+The switch decoder re-timed RST with one latch, open while ph1 is high. bist_seq moves RST just after CLK
+falls, and ph1 is still high then for about 3 ns, so a release passed straight through in the last instant
+of phase 1. The release bench (benches/release.sp, the schematic clkgen and swdec at tt) showed it on the
+old decoder: for RST edges 0.2, 1 and 3 ns after CLK fell, rsti fell about 495 ns before the rising ph1 that
+should release the integrators (release_early 3). A latch open in phase 2 now stands ahead of the phase-1
+latch, sized as the TE and TP latches. The same bench then gave release_early 0 at every corner, with rsti
+falling 0.36 to 0.89 ns after ph1 rises (ff_cold and ss_cold).
+
+The first copy of the release deck drove RST into a node that nothing used, so rsti never moved. This was
+seen in the first waveform and mended before any figure was taken.
+
+## Model decisions 13 and 14 of the self-test against the transistors
+
+With the release re-timed, the first 12 decisions of each self-test count at tt agreed with the model, but
+decisions 13 and 14 did not (4 of 32 differed). The model took group A's share of Cs1 as 2 of 8 units. In
+the drawn integrator 1 the bottom-plate route of group A couples to the top plate by 22.9 fF on the p side
+and 41.2 fF on the n side, which samples and delivers charge with the group, so the test charge is about 4%
+larger (share 0.2607). The model now takes the share from the netlist that ran, wiring included, and the
+first 16 decisions of both counts equal the model's (selftest at tt, int1 and bias extracted, the rest on
+the schematic; counts 81 and 47). The wiring asymmetry itself stays in integrator 1's layout and is listed
+as pending.
+
+## Stability bench crashed on a blank netlist line
+
+The rewritten stability bench, which breaks each loop inside the integrator netlist, stopped on a blank
+line while it looked for the OTA instance. It skips blank lines now, a test covers it, and all four corners
+were run again on the final code with the same figures.
+
+## Drawn integrator 2: rule failures and two bench faults
+
+The first GDS of layout/int2.tcl had 16 M2.b notches in the CMFB switches, where the Metal2 via stacks of the
+1 um NMOS fingers touched the grown gate pads at a corner. The shared `mos` procedure now puts the via of a
+1 to 1.42 um finger low in the finger. Integrator 1 and the bias block have no such fingers, and their GDS
+came out unchanged (KLayout layout comparison). The next run gave zero DRC errors and an LVS match.
+
+The first OTA2 gain deck read 63.34 dB at ss_cold against 69.16 dB on the schematic. Its DC paths ran through
+1e12 H inductors, the operating point fell back to ngspice's transient solution, and the unsettled first
+point of the sweep set the minimum. Zero-volt sources now close the DC paths, there is no fallback, and the
+extracted figure equals the schematic's at every corner.
+
+The model bench took OTA2's gain as 8.1 dB on the extracted integrator 2, because its block benches found
+integrator 2's CMFB control node by its hierarchical name (xint2.xota.cmc), which a flat extraction writes
+as xint2.xota_cmc. The node floated, and the swing bench's model side read x2 at 0.104 Vref against 0.217
+on the transistors (agreement compares x1 only, so it still passed). The block benches now look the node up
+under both names. GAIN2 is then 75.4 dB at tt and the model's x2 0.200 Vref.
+
+## Drawn comparator: rule failures and an unequal clock kick
+
+The first GDS of layout/comparator.tcl had Metal2 spacing errors on every 1 um finger and a Metal2 area
+error on the top gate pads of the 0.5 um input pair. Gate vias on the bottom pads alone failed Metal1 rules
+at L = 0.13 um. The source and drain vias of a 1 um finger now sit 0.215 um below its centre, and the top
+gate pads of the longer devices take a Metal2 patch.
+
+With one channel track a net, q and qb differed in wiring by 12.8% and x and y by 7%. Nets that stay on
+their own side of the axis now share a track, and the cross-coupled pairs change tracks at the axis, one net
+stepping down on Metal3 while the other passes over on Metal5. a and b then differ by 0.4% and q and qb by
+1.2%.
+
+The extracted comparator then failed to decide +1 mV at tt (q stayed low, 1955 ns), where the schematic took
+0.84 ns. clkg coupled unequally into a and b (0.367 against 0.300 fF) and into x and y (0.140 against 0.077
+fF), so its rising edge kicked a and b apart by about 3 mV, enough with 35 fF on each to decide a 1 mV
+input. A tail gate drop on both sides of the axis gave 0.475 against 0.367 fF, and moving those drops further
+out 0.438 against 0.381 fF. Moving the clkg track below the crossed pairs, with its bus drawn out
+symmetrically, gave 0.4469 against 0.4470 fF, and every decision sign came out right. The extracted decision
+for 1 mV then takes 2.2 to 4.2 ns against 0.6 to 1.6 ns on the schematic (4.21 ns at ss_cold, the row's
+50 ns limit), because a and b each carry about 36 fF of wiring.
+
+## Whole-circuit cost with integrator 2 and the comparator drawn
+
+Both blocks were measured before anything was cut. Magic leaves no two capacitors between the same pair of
+nets in integrator 2 (1,000 wiring capacitors), the comparator (130) or integrator 1 (1,205), so merging
+them would change nothing. Joining fingers took integrator 2 from 85 transistors to 68, its schematic's
+count; the comparator's 37 are single fingers.
+
+Paired runs of the supply deck at tt (24 cycles), each alone on the machine, the same generated deck with
+integrator 2 and the comparator as extracted and as their schematics (integrator 1 and the bias block
+extracted in both), in turn: 75.01 against 74.82 s and 70.50 against 69.62 s of user CPU, a mean of 72.76
+against 72.22 s, or +0.7%. With the accounting option the extracted run took 42,195 iterations on 10,700 time
+points (2,129 rejected) against 43,646 on 10,534 (2,115), and 64.8 s of device loading and 6.0 s of
+factoring against 62.0 and 5.0 s. The added nodes cost a little in each iteration, and slightly fewer
+iterations won most of it back. No cut was needed, so no attempt is recorded.
