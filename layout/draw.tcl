@@ -236,3 +236,152 @@ proc gate_via {x y toward} {
     rect m1 [expr {$x - 0.2}] [expr {$y - $low}] [expr {$x + 0.2}] [expr {$y + 0.26 - $low}]
     square via1 $x $y 0.2
 }
+
+# OTA nets by their names in the integrator
+proc ota {net} {
+    if {[info exists ::ota_net($net)]} {
+        return $::ota_net($net)
+    }
+    return xota_$net
+}
+
+# OTA of an integrator from x in the device row: half its CMFB switches, its devices with the input pair
+# (the script's own pair procedure) in the middle, then the other half; returns the next free x
+proc ota_row {x top} {
+    set split [expr {[llength $::ota_switches] / 2}]
+    foreach {name nwidth pwidth length a b en enb} [lrange $::ota_switches 0 [expr {$split - 1}]] {
+        set x [expr {[tgate $name $nwidth $pwidth $length 1 $x $top [ota $a] [ota $b] [ota $en] [ota $enb]] + 2.0}]
+    }
+
+    set middle [expr {[llength $::ota_devices] / 18}]
+    set index 0
+    foreach {name type width length fingers drain gate source body} $::ota_devices {
+        if {$index == $middle} {
+            set x [expr {$x + 1.5}]
+            lassign $::ota_pair pname pwidth pfingers plength drain_a drain_b gate_a gate_b tail
+            set x [expr {[pair $pname $pwidth $pfingers $plength $x $top [ota $drain_a] [ota $drain_b] \
+                [ota $gate_a] [ota $gate_b] [ota $tail]] + 3.5}]
+        }
+        set x [expr {[single $name $type $width $length $fingers $x $top \
+            [ota $drain] [ota $gate] [ota $source] [ota $body]] + 2.0}]
+        incr index
+    }
+
+    foreach {name nwidth pwidth length a b en enb} [lrange $::ota_switches $split end] {
+        set x [expr {[tgate $name $nwidth $pwidth $length 1 $x $top [ota $a] [ota $b] [ota $en] [ota $enb]] + 2.0}]
+    }
+    return $x
+}
+
+# Capacitor array grid: the lower left corner of unit (r, c) and its centre's x, with row and column -1 for
+# the dummy ring; each script sets ax, ay, plate, pitch_x and pitch_y
+proc corner {r c} {
+    return [list [expr {$::ax + ($c + 1) * $::pitch_x}] [expr {$::ay + ($r + 1) * $::pitch_y}]]
+}
+
+proc centre_x {c} {
+    return [expr {$::ax + ($c + 1) * $::pitch_x + $::plate / 2.0}]
+}
+
+# Straps between neighbours of the array on the same plate nets, and down the dummy columns, so the dummies
+# form one ring. The top-plate strap leaves a unit at edge and spans low to high across it.
+proc same {r1 c1 r2 c2 which} {
+    set one [plates $r1 $c1]
+    set two [plates $r2 $c2]
+    if {$one eq "" && $two eq ""} {
+        return 1
+    }
+    if {$one eq "" || $two eq ""} {
+        return 0
+    }
+    return [expr {[lindex $one $which] eq [lindex $two $which]}]
+}
+
+proc straps {edge low high} {
+    for {set r -1} {$r <= $::rows} {incr r} {
+        for {set c -1} {$c <= $::columns} {incr c} {
+            lassign [corner $r $c] cx cy
+            if {$c < $::columns && [same $r $c $r [expr {$c + 1}] 0]} {
+                rect m6 [expr {$cx + $edge}] [expr {$cy + $low}] [expr {$cx + $::pitch_x + 1.0}] [expr {$cy + $high}]
+            }
+            if {$c < $::columns && [same $r $c $r [expr {$c + 1}] 1]} {
+                rect m5 [expr {$cx + $::plate}] $cy [expr {$cx + $::pitch_x}] [expr {$cy + $::plate}]
+            }
+            if {$r < $::rows && ($c < 0 || $c >= $::columns)} {
+                rect m6 [expr {$cx + $low}] [expr {$cy + $edge}] [expr {$cx + $high}] [expr {$cy + $::pitch_y + 1.0}]
+                rect m5 $cx [expr {$cy + $::plate}] [expr {$cx + $::plate}] [expr {$cy + $::pitch_y}]
+            }
+        }
+    }
+}
+
+# Bottom-plate spines on Metal4 under the array, one for each net and x of the tabs (net, x, row)
+proc bottom_spines {tabs} {
+    set spine_rows {}
+    foreach tab $tabs {
+        lassign $tab net tx r
+        lassign [corner $r 0] cx cy
+        rect m5 [expr {$tx - 0.3}] [expr {$cy - 0.8}] [expr {$tx + 0.3}] $cy
+        square via4 $tx [expr {$cy - 0.45}] 0.2
+        dict lappend spine_rows [list $net $tx] $r
+    }
+    dict for {key spine_row_list} $spine_rows {
+        lassign $key net tx
+        set highest [tcl::mathfunc::max {*}$spine_row_list]
+        lassign [corner $highest 0] cx cy
+        rect m4 [expr {$tx - 0.25}] [expr {$::ay - 2.3}] [expr {$tx + 0.25}] [expr {$cy - 0.2}]
+        square via4 $tx [expr {$::ay - 2.0}] 0.2
+        feed $net $tx [expr {$::ay - 1.8}]
+    }
+}
+
+# Top-plate spines on TopMetal2 over the array, in the columns that the named array gives each net, down to
+# a band under the array
+proc top_spines {columns_of} {
+    upvar #0 $columns_of spine
+    set band [expr {$::ay - 6.0}]
+    foreach net [array names spine] {
+        foreach c $spine($net) {
+            set tx [centre_x $c]
+            set highest -1
+            for {set r 0} {$r < $::rows} {incr r} {
+                if {[lindex [plates $r $c] 0] eq $net} {
+                    lassign [corner $r $c] cx cy
+                    square via6 $tx [expr {$cy + $::plate / 2.0}] 2.0
+                    set highest [expr {$cy + $::plate / 2.0}]
+                }
+            }
+            rect m7 [expr {$tx - 1.5}] [expr {$band - 1.5}] [expr {$tx + 1.5}] [expr {$highest + 1.5}]
+            square m6 $tx $band 3.0
+            square via6 $tx $band 2.0
+            square m5 $tx $band 1.6
+            square via5 $tx $band 1.0
+            feed $net $tx $band
+        }
+    }
+}
+
+# OTA's CMFB capacitors, the first half left of the array and the rest right of it
+proc cmfb_caps {} {
+    set half [expr {[llength $::ota_caps] / 2}]
+    set x $::ax
+    foreach {name side top_net bottom_net} [lrange $::ota_caps 0 [expr {$half - 1}]] {
+        set x [expr {$x - $side - 7.2}]
+    }
+    foreach {name side top_net bottom_net} [lrange $::ota_caps 0 [expr {$half - 1}]] {
+        set x [expr {$x + [mim $name $side $x $::ay [ota $top_net] [ota $bottom_net]] + 6.0}]
+    }
+    set x [expr {$::ax + ($::columns + 2) * $::pitch_x + 6.0}]
+    foreach {name side top_net bottom_net} [lrange $::ota_caps $half end] {
+        set x [expr {$x + [mim $name $side $x $::ay [ota $top_net] [ota $bottom_net]] + 6.0}]
+    }
+}
+
+# Dummy ring tied to vss on both plates, from the left dummy column
+proc dummy_tie {} {
+    set tx [centre_x -1]
+    rect m6 [expr {$tx - 0.82}] [expr {$::ay - 3.0}] [expr {$tx + 0.82}] [expr {$::ay + 2.0}]
+    rect m5 [expr {$tx - 0.7}] [expr {$::ay - 2.8}] [expr {$tx + 0.7}] $::ay
+    square via5 $tx [expr {$::ay - 2.1}] 1.0
+    feed vss $tx [expr {$::ay - 2.8}]
+}

@@ -119,14 +119,6 @@ proc pair {name width fingers length x top drain_a drain_b gate_a gate_b tail} {
     return [dict get $m x1]
 }
 
-# OTA2 nets by their names in integrator 2
-proc ota {net} {
-    if {[info exists ::ota_net($net)]} {
-        return $::ota_net($net)
-    }
-    return xota_$net
-}
-
 # Start
 cellname rename (UNNAMED) int2
 random seed 1
@@ -140,29 +132,7 @@ foreach {name a b en enb} $p_switches {
     set x [expr {[tgate $name 2 4 0.3 1 $x $row_top $a $b $en $enb] + 2.0}]
 }
 
-set split [expr {[llength $ota_switches] / 2}]
-foreach {name nwidth pwidth length a b en enb} [lrange $ota_switches 0 [expr {$split - 1}]] {
-    set x [expr {[tgate $name $nwidth $pwidth $length 1 $x $row_top [ota $a] [ota $b] [ota $en] [ota $enb]] + 2.0}]
-}
-
-# Input pair in the middle of the OTA
-set middle [expr {[llength $ota_devices] / 18}]
-set index 0
-foreach {name type width length fingers drain gate source body} $ota_devices {
-    if {$index == $middle} {
-        set x [expr {$x + 1.5}]
-        lassign $ota_pair pname pwidth pfingers plength drain_a drain_b gate_a gate_b tail
-        set x [expr {[pair $pname $pwidth $pfingers $plength $x $row_top [ota $drain_a] [ota $drain_b] \
-            [ota $gate_a] [ota $gate_b] [ota $tail]] + 3.5}]
-    }
-    set x [expr {[single $name $type $width $length $fingers $x $row_top \
-        [ota $drain] [ota $gate] [ota $source] [ota $body]] + 2.0}]
-    incr index
-}
-
-foreach {name nwidth pwidth length a b en enb} [lrange $ota_switches $split end] {
-    set x [expr {[tgate $name $nwidth $pwidth $length 1 $x $row_top [ota $a] [ota $b] [ota $en] [ota $enb]] + 2.0}]
-}
+set x [ota_row $x $row_top]
 
 foreach {name a b en enb} $n_switches {
     set x [expr {[tgate $name 2 4 0.3 1 $x $row_top $a $b $en $enb] + 2.0}]
@@ -181,14 +151,6 @@ set channel_top [channel $order]
 # Array above the channel, centred on the device row, with a ring of dummies in row and column -1 and past the end
 set ax [expr {$row_right / 2.0 - ($columns + 2) * $pitch_x / 2.0}]
 set ay [expr {$channel_top + 9.0}]
-
-proc corner {r c} {
-    return [list [expr {$::ax + ($c + 1) * $::pitch_x}] [expr {$::ay + ($r + 1) * $::pitch_y}]]
-}
-
-proc centre_x {c} {
-    return [expr {$::ax + ($c + 1) * $::pitch_x + $::plate / 2.0}]
-}
 
 # Kind of a unit (i, x or r), none for a dummy
 proc kind {r c} {
@@ -226,33 +188,7 @@ for {set r -1} {$r <= $rows} {incr r} {
 }
 
 # Straps between neighbours on the same plate nets; dummies form one ring
-proc same {r1 c1 r2 c2 which} {
-    set one [plates $r1 $c1]
-    set two [plates $r2 $c2]
-    if {$one eq "" && $two eq ""} {
-        return 1
-    }
-    if {$one eq "" || $two eq ""} {
-        return 0
-    }
-    return [expr {[lindex $one $which] eq [lindex $two $which]}]
-}
-
-for {set r -1} {$r <= $rows} {incr r} {
-    for {set c -1} {$c <= $columns} {incr c} {
-        lassign [corner $r $c] cx cy
-        if {$c < $columns && [same $r $c $r [expr {$c + 1}] 0]} {
-            rect m6 [expr {$cx + 5.9}] [expr {$cy + 1.5}] [expr {$cx + $pitch_x + 1.0}] [expr {$cy + 5.42}]
-        }
-        if {$c < $columns && [same $r $c $r [expr {$c + 1}] 1]} {
-            rect m5 [expr {$cx + $plate}] $cy [expr {$cx + $pitch_x}] [expr {$cy + $plate}]
-        }
-        if {$r < $rows && ($c < 0 || $c >= $columns)} {
-            rect m6 [expr {$cx + 1.5}] [expr {$cy + 5.9}] [expr {$cx + 5.42}] [expr {$cy + $pitch_y + 1.0}]
-            rect m5 $cx [expr {$cy + $plate}] [expr {$cx + $plate}] [expr {$cy + $pitch_y}]
-        }
-    }
-}
+straps 5.9 1.5 5.42
 
 # Plate spines: bottom plates on Metal4 under the array, top plates on TopMetal2 over it. Every Cx2 and Cr2
 # unit has a bottom tab of its own; each run of Ci2 units in a row has one in a spine column.
@@ -261,7 +197,6 @@ array set top_spine {sump {1 8} sumn {2 9} topp {4} topn {6}}
 array set offset {outp -2.0 outn -2.0 botxp -2.4 botrp -1.2 botrn 1.2 botxn 2.4}
 
 set tabs {}
-set spine_rows {}
 for {set r 0} {$r < $rows} {incr r} {
     for {set c 0} {$c < $columns} {incr c} {
         lassign [plates $r $c] top bottom
@@ -270,63 +205,14 @@ for {set r 0} {$r < $rows} {incr r} {
         }
     }
 }
-foreach tab $tabs {
-    lassign $tab net tx r
-    lassign [corner $r 0] cx cy
-    rect m5 [expr {$tx - 0.3}] [expr {$cy - 0.8}] [expr {$tx + 0.3}] $cy
-    square via4 $tx [expr {$cy - 0.45}] 0.2
-    dict lappend spine_rows [list $net $tx] $r
-}
-dict for {key spine_row_list} $spine_rows {
-    lassign $key net tx
-    set highest [tcl::mathfunc::max {*}$spine_row_list]
-    lassign [corner $highest 0] cx cy
-    rect m4 [expr {$tx - 0.25}] [expr {$ay - 2.3}] [expr {$tx + 0.25}] [expr {$cy - 0.2}]
-    square via4 $tx [expr {$ay - 2.0}] 0.2
-    feed $net $tx [expr {$ay - 1.8}]
-}
-
-set band [expr {$ay - 6.0}]
-foreach net [array names top_spine] {
-    foreach c $top_spine($net) {
-        set tx [centre_x $c]
-        set highest -1
-        for {set r 0} {$r < $rows} {incr r} {
-            if {[lindex [plates $r $c] 0] eq $net} {
-                lassign [corner $r $c] cx cy
-                square via6 $tx [expr {$cy + $plate / 2.0}] 2.0
-                set highest [expr {$cy + $plate / 2.0}]
-            }
-        }
-        rect m7 [expr {$tx - 1.5}] [expr {$band - 1.5}] [expr {$tx + 1.5}] [expr {$highest + 1.5}]
-        square m6 $tx $band 3.0
-        square via6 $tx $band 2.0
-        square m5 $tx $band 1.6
-        square via5 $tx $band 1.0
-        feed $net $tx $band
-    }
-}
+bottom_spines $tabs
+top_spines top_spine
 
 # CMFB capacitors on both sides of the array
-set half [expr {[llength $ota_caps] / 2}]
-set x $ax
-foreach {name side top_net bottom_net} [lrange $ota_caps 0 [expr {$half - 1}]] {
-    set x [expr {$x - $side - 7.2}]
-}
-foreach {name side top_net bottom_net} [lrange $ota_caps 0 [expr {$half - 1}]] {
-    set x [expr {$x + [mim $name $side $x $ay [ota $top_net] [ota $bottom_net]] + 6.0}]
-}
-set x [expr {$ax + ($columns + 2) * $pitch_x + 6.0}]
-foreach {name side top_net bottom_net} [lrange $ota_caps $half end] {
-    set x [expr {$x + [mim $name $side $x $ay [ota $top_net] [ota $bottom_net]] + 6.0}]
-}
+cmfb_caps
 
 # Dummies tied to vss, both plates
-set tx [centre_x -1]
-rect m6 [expr {$tx - 0.82}] [expr {$ay - 3.0}] [expr {$tx + 0.82}] [expr {$ay + 2.0}]
-rect m5 [expr {$tx - 0.7}] [expr {$ay - 2.8}] [expr {$tx + 0.7}] $ay
-square via5 $tx [expr {$ay - 2.1}] 1.0
-feed vss $tx [expr {$ay - 2.8}]
+dummy_tie
 
 # Drops, feeds and buses
 set left [expr {min($ax, -2.0) - 2.0}]
