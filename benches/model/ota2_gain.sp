@@ -20,16 +20,18 @@ xint2 VCM VCM VREFP VREFN VCM vcmi outp outn lo hi hi lo
 + vbp2 vbpc2 vbnc2 vbn2 VDD VSS int2
 .include ../../spice/int2.spice
 
-* DC-only paths to the summing nodes and the CMFB control node, as in the OTA1 deck: the output difference
-* follows -dm times the sign while the OTA sees its own input error
+* DC paths to the summing nodes and the CMFB control node, as in the OTA1 deck: the output difference
+* follows -dm times the sign while the OTA sees its own input error. Zero-volt sources join them, because
+* through 1e12 H inductors the extracted integrator 2's operating point at ss_cold fell to ngspice's
+* transient fallback and the gain read 6 dB low.
 vdm dm 0 0
 vsign sign 0 1
 esp fsp 0 vol='v(vcmi)+0.5*(v(outp)-v(outn))+0.5*v(dm)*v(sign)'
 esn fsn 0 vol='v(vcmi)-0.5*(v(outp)-v(outn))-0.5*v(dm)*v(sign)'
-lsp fsp xint2.sump 1e12
-lsn fsn xint2.sumn 1e12
+vsp fsp xint2.sump 0
+vsn fsn xint2.sumn 0
 ecm fcm 0 vol='v(vbn2)+0.5*(v(outp)+v(outn))-v(VCM)'
-lcm fcm xint2.xota.cmc 1e12
+vcmc fcm xint2.xota.cmc 0
 
 .options reltol=1e-6 vntol=1e-9
 
