@@ -656,3 +656,13 @@ against 72.22 s, or +0.7%. With the accounting option the extracted run took 42,
 points (2,129 rejected) against 43,646 on 10,534 (2,115), and 64.8 s of device loading and 6.0 s of
 factoring against 62.0 and 5.0 s. The added nodes cost a little in each iteration, and slightly fewer
 iterations won most of it back. No cut was needed, so no attempt is recorded.
+
+## Model's OTA2 gain at ss_cold read 6 dB low on the extracted integrator 2
+
+The model's block bench for OTA2's gain joined the summing nodes and the CMFB control node through 1e12 H
+inductors, as the OTA1 deck does. With integrator 2 extracted, its operating point at ss_cold failed gmin
+and source stepping, fell to ngspice's transient fallback, and the gain read 63.29 dB where integrator 2's
+own gain bench reads 69.16 dB (CI run O, model and ota2 benches at ss_cold). The same fault had been met and
+mended in the gain bench of integrator 2's configuration. The model deck now takes zero-volt sources too,
+its operating point converges in gmin stepping, and `signoff sim` of the model at ss_cold gave 69.16 dB
+(snr 80.87 dB there against 81.26 dB with the low gain, the seeded noise meeting another decision stream).
