@@ -169,20 +169,21 @@ KLayout, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts i
 with the packages in requirements.txt.
 
 ```
-make test            # netlists, layout, extraction, unit tests, both sign-off runs, then signoff/pending (CI)
+make test            # netlists, layout, extraction, unit tests, the four sign-off runs, then signoff/pending (CI)
 make sim             # the loop model at typical on its own defaults: SNR, dynamic range, build/sim/model_spectrum.png
 make demo            # the whole modulator at tt on 60 cycles at +0.5 FS, build/demo/demo_tt.png
-make layout          # integrator 1 and the bias block drawn by Magic into build/layout
+make layout          # integrators 1 and 2, the comparator and the bias block drawn by Magic into build/layout
 make extracted       # their extraction, with each transistor's fingers joined into one device
 make crossings       # the block benches at the crossings outside the sign-off corners (by hand, not in CI)
-make layout-picture  # doc/int1_layout.png from the GDS
+make layout-picture  # doc/int1_layout.png, doc/int2_layout.png and doc/comparator_layout.png from the GDS
 ```
 
 `make test` is what CI runs (.ci/run installs the Python packages first). `signoff` is a required tool.
-`make test` runs `signoff run -j $(nproc)` whole on signoff/int1.toml (the drawn integrator 1: DRC, LVS,
-extraction and OTA1's gain in it) and on signoff/eucans.toml (every row of the specification), and only a
-last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending, which `make test` prints after the runs.
+`make test` runs `signoff run -j $(nproc)` whole on each configuration: signoff/int1.toml, signoff/int2.toml
+and signoff/comparator.toml (one drawn block each: DRC, LVS, extraction and the block's own row) and
+signoff/eucans.toml (every row of the specification). Only a last line of SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints after
+the runs.
 
 ## Layout of the repository
 
@@ -190,7 +191,7 @@ signoff/pending, which `make test` prints after the runs.
 |---|---|
 | xschem | leaf cells: ota1, ota2, comparator, clkgen, bias, swdec, tgate, tgate_x3, tgate_x4 |
 | spice | int1, int2 and eucans_core above the leaves; capacitors.json, written by the scaling tool |
-| layout | Magic Tcl scripts that draw integrator 1 and the bias block, the extraction configuration and the picture script |
+| layout | Magic Tcl scripts that draw integrators 1 and 2, the comparator and the bias block on the shared procedures of draw.tcl, the extraction configuration and the picture script |
 | rtl | bist_seq, the real-number loop model (rtl/model) and the sequencer's testbenches (rtl/tb) |
 | flow | bist_seq through the stock OpenROAD flow on ihp-sg13g2 |
 | benches | sign-off decks and the bench fixture; benches/blocks holds each block's own bench, benches/model the model's block benches |
@@ -201,3 +202,7 @@ signoff/pending, which `make test` prints after the runs.
 | doc | datasheet, design review table, design failures, crossings |
 
 ![Integrator 1 as drawn](doc/int1_layout.png)
+
+![Integrator 2 as drawn](doc/int2_layout.png)
+
+![Comparator as drawn](doc/comparator_layout.png)

@@ -38,10 +38,10 @@ the input and the DAC, so its two coefficients are equal by construction.
 | Block | Contents |
 |---|---|
 | int1 | OTA1 (folded cascode, PMOS input, switched-capacitor CMFB), Cs1 = 8 and Ci1 = 56 units of 250 fF a side, transmission-gate switches, drawn in Magic |
-| int2 | OTA2 (same topology), Cx2 = 7, Cr2 = 2 and Ci2 = 35 units of 50 fF a side |
-| comparator | StrongARM with an NMOS input and a NAND SR latch, no static current |
+| int2 | OTA2 (same topology), Cx2 = 7, Cr2 = 2 and Ci2 = 35 units of 50 fF a side, drawn in Magic |
+| comparator | StrongARM with an NMOS input and a NAND SR latch, no static current, drawn in Magic |
 | clkgen | cross-coupled NAND non-overlapping phases, RC delays for the delayed phases |
-| swdec | switch decoder, latches TE and TP while ph2 is high |
+| swdec | switch decoder, latches TE and TP while ph2 is high, re-times RST through a phase-2 and a phase-1 latch |
 | bias | cascode current mirrors from IBIAS, one branch per OTA, and VCMI from a kit-resistor divider on VCM, drawn in Magic |
 | bist_seq | self-test sequencer (SystemVerilog) |
 
@@ -101,7 +101,10 @@ While RSTN is low, RST holds both integrators in reset, power-up included. Reset
 together and its inputs together, ties both outputs to VCM and each CMFB control node to its bias, and the
 top-plate switches keep the OTA inputs at VCMI, so each integrating capacitor keeps VCM - VCMI and no OTA
 leaves its input range. RST also presets the comparator's SR latch to D = 1, so that the first decision is
-defined. RST is released in phase 1, re-timed by ph1 inside eucans_core.
+defined. Inside eucans_core RST passes a latch open in phase 2 and then one open in phase 1, so the
+integrators leave reset at the first rising ph1 after RST falls, however late in phase 2 RST moves. In the
+release bench (clkgen and swdec, RST falling 0.2, 1, 3, 6 and 20 ns after CLK falls) rsti fell 0.36 to
+0.89 ns after that ph1 rose at the four corners, and never before it.
 
 Reset must last at least 4 clock cycles. At its release VCMI must be within 10 mV of 0.3 V and both OTA
 output common modes within 20 mV of VCM, and the self-test and swing testbenches print these levels at
@@ -111,8 +114,13 @@ every release.
 
 In test mode, group A of the sampling array of integrator 1 (2 of the 8 units a side, exactly Cs1/4)
 samples VREFP or VREFN during phase 1 while group B samples VCM, and the DAC still uses the whole array.
-The input is then +Vref/4 or -Vref/4, for which an ideal loop gives 80 and 48 ones in 128 cycles from a
-reset state. TE selects test mode and TP the polarity (high for +Vref/4). The switch decoder latches both
+The input is then +Vref/4 or -Vref/4. The count takes the 128 decisions from the first rising ph1 after the
+release, the preset D = 1 among them, for which an ideal loop gives 80 and 48 ones. Every sixteenth of these
+decisions is an exact tie at x2 = 0 in the ideal loop, and the counts are the same whichever way the ties
+break. In the drawn integrator 1 the routes of group A add wiring between its bottom plates and the top
+plates, so the test share is 0.2607 of Cs1 rather than 0.25 and the transistors count 81 and 47 at tt. The
+real-number model takes the same share from the netlist, and its first 16 decisions of each count equal the
+transistors'. TE selects test mode and TP the polarity (high for +Vref/4). The switch decoder latches both
 while ph2 is high, so a change never reaches a bottom plate while ph1d is high.
 
 Raising TM starts the sequence below. Every output of bist_seq changes after a falling edge of CLK, which
@@ -290,6 +298,21 @@ sides in rows ordered p n n p, with Cs1 in the middle columns and the two group 
 point-symmetric about the array centre, inside a ring of dummies tied to VSS. OTA1 and the switches sit in
 the device row below, under the routing channel, with the input pair in the middle.
 
+![Integrator 2 as drawn](int2_layout.png)
+
+Integrator 2 as drawn by layout/int2.tcl (make layout-picture). Its 88 units of 50 fF (Cx2, Cr2 and Ci2 of
+both sides) fill an array of 8 rows by 11 columns, one side a row, inside a ring of dummies tied to VSS. The
+array is point-symmetric with the sides exchanged, so the centroid of each kind over both sides lies at the
+array centre. OTA2, with its input pair interdigitated, and the switches sit in the device row below the
+routing channel, and the four CMFB capacitors stand beside the array.
+
+![Comparator as drawn](comparator_layout.png)
+
+The comparator as drawn by layout/comparator.tcl, one device row under its routing channel. The StrongARM
+latch and its SR latch are mirror-symmetric about the tail device in the middle, and each pair of mirrored
+nets shares a channel track, so both outputs carry the same wiring (a and b 35.8 and 35.7 fF, q and qb 41.1
+and 41.6 fF in the extraction).
+
 ![Output spectrum at -5 dBFS, tt, model](model_spectrum_tt.png)
 
 The output spectrum of the model at -5 dBFS at tt, one seed of the four that the model bench averages
@@ -307,14 +330,14 @@ of slope one through the small-signal points reaches 0 dB SNR.
   (Design failures, What the time-step stops are). The breakpoints that the bench clock carries after each
   edge make such a step rare, and every run listed here went through, but the hazard is not removed, and
   any change of the time grid can meet it.
-- The model counts its preset first decision inside the count window, one decision ahead of the
-  transistors. The totals and the swing agreement are not affected, but the decision streams are shifted
-  by one.
 - The noise is an estimate from .noise and computed kT/C. The comparator's 1 mV is an estimate, not a
   measurement, and no noise is simulated in any transient. The model's noise is seeded Gaussian noise
   sized from the same estimate.
-- Only integrator 1 and the bias block are drawn. Their extraction holds capacitance only, and every other
-  block is simulated as its schematic with estimated wire loads.
+- Integrators 1 and 2, the comparator and the bias block are drawn. Their extraction holds capacitance
+  only. The clock generator, the switch decoder and the DOUT buffer are simulated as their schematics,
+  with estimated wire loads on the long control nets.
+- The model's self-test runs on its typical defaults, so its first decisions are compared with the
+  transistors' at tt only.
 - Mismatch is run on 4 fixed-seed samples of the self-test at typical only. Offsets are not trimmed, and
   the model's offsets come from block benches without mismatch (zero within their resolution).
 - The crossings outside the sign-off corners were run once, by hand, outside CI, with their own
