@@ -19,6 +19,8 @@ Blocks).
 One run of `make crossings` (signoff run of crossings/crossings.toml, SIGNOFF PASS, every row met).
 Integrator 1 and the bias block are the extracted layouts with their fingers joined (make extracted).
 The other blocks are schematics. The noise figure is an estimate from .noise plus computed kT/C.
+That run came before integrator 2 and the comparator were drawn and before RST was re-timed. The
+configuration now takes both drawn blocks and the shared solver setting, but has not been run again.
 
 | Row | Limit | ss_cold_lowv | ff_hot_lowv | ss_bcs_hot | ff_wcs_hot |
 |---|---|---|---|---|---|

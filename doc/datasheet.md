@@ -94,6 +94,8 @@ CPU time: clock generator and switch decoder).
 The comparator decides on the rising edge of ph1, while x2 holds, and its SR latch keeps D through phase 2,
 where both DACs use it. DOUT is valid from 50 ns after CLK rises until the next rising edge, and should be
 sampled on the falling edge of CLK, as bist_seq does. In the core runs DOUT settled 14 ns after CLK rose.
+The drawn comparator decides a 1 mV input in 1.64 to 4.21 ns from the rising ph1 at the four corners
+(extracted, its own configuration in run O), against the 50 ns that its row allows.
 
 ## Reset
 
@@ -206,78 +208,122 @@ On the extracted integrator 1, `make crossings` gave 12.27 uV (ss_cold_lowv), 15
 
 ## Specification rows
 
-Integrator 1 and the bias block are simulated as extracted from their layouts (capacitance only, fingers
-joined), every other block as its schematic, and the model rows come from the real-number model with its
-parameters from block benches at the same corner. Limits are the specification's. The margin is taken at
-the worst corner. Open items, with their reasons, are in signoff/pending.
+Integrators 1 and 2, the comparator and the bias block are simulated as extracted from their layouts
+(capacitance only, fingers joined). The clock generator, the switch decoder and the DOUT buffer are not drawn
+yet and run as their schematics with estimated wire loads, which is why signoff notes every transistor row
+as met on the schematic. The Source column says what each figure comes from: the real-number model (its
+parameters from block benches on the extracted blocks at the same corner), a transistor bench on the
+extracted blocks, or the schematic. Limits are the specification's. The margin is taken at the worst corner.
+Open items, with their reasons, are in signoff/pending.
 
-| Row | Limit | Worst figure | Worst corner | Margin | Figures at tt, ss_hot, ss_cold, ff_cold | Run |
+| Row | Limit | Worst figure | Worst corner | Margin | Figures at tt, ss_hot, ss_cold, ff_cold | Source | Run |
+|---|---|---|---|---|---|---|---|
+| snr | at least 78 dB | 80.69 dB | ss_hot | 2.69 dB | 81.22, 80.69, 81.26, 81.31 | model | O, model |
+| dr | at least 81 dB | 86.57 dB | ss_hot | 5.57 dB | 86.98, 86.57, 87.55, 87.30 | model | O, model |
+| dr_stretch | at least 83 dB | 86.57 dB | ss_hot | 3.57 dB | as dr | model | O, model |
+| snr_m2p5_stretch | at least 80 dB | 81.84 dB | tt | 1.84 dB | 81.84, 82.10, 82.44, 82.82 | model | O, model |
+| noise | at most 20 uVrms | 14.05 uVrms | ss_hot only | 5.95 uVrms | estimate, ss_hot only | extracted integrator 1 | O, noise |
+| swing1 | at most 0.6 Vref | 0.469 Vref | ff_cold | 0.131 Vref | 0.469, 0.468, 0.468, 0.469 | extracted | O, swing |
+| swing2 | at most 0.6 Vref | 0.218 Vref | ff_cold | 0.382 Vref | 0.217, 0.215, 0.215, 0.218 | extracted | O, swing |
+| function | at most 3 counts | 1 count | every corner | 2 counts | 174 ones of 175 at each | extracted | O, swing |
+| agreement | at most 10% | 1.06% | ff_cold | 8.94 points | 0.97, 0.82, 0.74, 1.06 | model against extracted | O, swing |
+| selftest_pos | 77 to 83 | 81 | tt, ss_hot, ff_cold | 2 counts | 81, 81, 80, 81 | extracted | O, selftest |
+| selftest_neg | 45 to 51 | 47 | tt, ss_cold, ff_cold | 2 counts | 47, 48, 47, 47 | extracted | O, selftest |
+| selftest_pos_mismatch | 77 to 83 | 81 | sample 2 | 2 counts | samples 1 to 4 at tt: 80, 81, 80, 80 | extracted | O, selftest |
+| selftest_neg_mismatch | 45 to 51 | 47 | samples 1 and 3 | 2 counts | samples 1 to 4 at tt: 47, 48, 47, 48 | extracted | O, selftest |
+| transfer | at most 3 counts | 1 count | tt only | 2 counts | 25, 48 and 72 ones | extracted | O, transfer |
+| ota1_gain | at least 60 dB | 73.35 dB | ss_hot | 13.35 dB | 81.99, 73.35, 80.11, 83.85 | extracted integrator 1 | O, ota1 (eucans and int1 configurations) |
+| supply | at most 250 uA | 101.9 uA | tt only | 148.1 uA | tt only | extracted | O, supply |
+| stability_ota1 | at least 60 deg | 79.11 deg | ff_cold | 19.11 deg | 79.97, 81.29, 81.95, 79.11 | extracted integrator 1 | O, stability |
+| stability_ota2 | at least 60 deg | 81.69 deg | ff_cold | 21.69 deg | 81.89, 82.04, 82.36, 81.69 | extracted integrator 2 | O, stability |
+| stability_cmfb1 | at least 45 deg | 88.60 deg | ff_cold | 43.60 deg | 88.77, 89.75, 90.07, 88.60 | extracted integrator 1 | O, stability |
+| stability_cmfb2 | at least 45 deg | 88.86 deg | ss_cold | 43.86 deg | 88.91, 89.09, 88.86, 89.14 | extracted integrator 2 | O, stability |
+| startup | at most 30 mV | 10.12 mV | ss_cold | 19.88 mV | 4.21, 6.84, 10.12, 6.46 | extracted | O, startup |
+| logic_bench | 0 failures | 0 | one run | 0 | | RTL | O, seqbench |
+| logic_reset | 0 unknown outputs | 0 | one run | 0 | | RTL | O, seqbench |
+| flow_violations | 0 | 0 | slow and fast | 0 | | flow | O, flow |
+| slack_slow | at least 0 ns | 0.270 ns | slow | 0.270 ns | hold; setup over 386 ns | flow | O, flow |
+| slack_fast | at least 0 ns | 0.114 ns | fast | 0.114 ns | hold; setup over 386 ns | flow | O, flow |
+
+The stability bench breaks each loop inside the integrator netlist that it is given (the extracted
+integrators for the rows above) and again inside the schematics, which it prints beside. On the schematics
+the phase margins are lower, because the extracted wiring loads the outputs and lowers each loop's unity-gain
+frequency (OTA1 in phase 1 at tt: 11.9 MHz extracted, 15.3 MHz on the schematic): OTA1 77.53, 79.16, 79.56 and
+76.39 deg, OTA2 74.72, 75.58, 75.85 and 73.70 deg, OTA1's CMFB 85.53, 87.25, 88.71 and 84.92 deg and OTA2's
+CMFB 80.25, 80.47, 79.80 and 80.47 deg at tt, ss_hot, ss_cold and ff_cold. The integrator 2 schematic no
+longer carries estimated wire loads, so its figures are lower than those of run N (76.89 deg at ff_cold).
+
+Rows of the project's own, in the same configuration:
+
+| Row | Limit | Worst figure | Worst corner | Figures at tt, ss_hot, ss_cold, ff_cold | Source | Run |
 |---|---|---|---|---|---|---|
-| snr | at least 78 dB | 80.225 dB | ss_hot | 2.225 dB | 81.10, 80.225, 81.09, 80.84 | N, model |
-| dr | at least 81 dB | 86.56 dB | ss_hot | 5.56 dB | 87.04, 86.56, 87.69, 87.31 | N, model |
-| dr_stretch | at least 83 dB | 86.56 dB | ss_hot | 3.56 dB | as dr | N, model |
-| snr_m2p5_stretch | at least 80 dB | 81.66 dB | ss_hot | 1.66 dB | 82.13, 81.66, 82.31, 82.98 | N, model |
-| noise | at most 20 uVrms | 14.05 uVrms | ss_hot only | 5.95 uVrms | estimate, ss_hot only | N, noise |
-| swing1 | at most 0.6 Vref | 0.469 Vref | ff_cold | 0.131 Vref | 0.469, 0.468, 0.468, 0.469 | N, swing |
-| swing2 | at most 0.6 Vref | 0.214 Vref | ff_cold | 0.386 Vref | 0.205, 0.208, 0.209, 0.214 | N, swing |
-| function | at most 3 counts | 1 count | every corner | 2 counts | 174 ones of 175 at each | N, swing |
-| agreement | at most 10% | 1.06% | ff_cold | 8.94 points | 0.97, 0.82, 0.74, 1.06 | N, swing |
-| selftest_pos | 77 to 83 | 80 | every corner | 3 counts | 80, 80, 80, 80 | N, selftest |
-| selftest_neg | 45 to 51 | 47 | every corner | 2 counts | 47, 47, 47, 47 | N, selftest |
-| selftest_pos_mismatch | 77 to 83 | 80 | every sample | 3 counts | samples 1 to 4 at tt: 80, 80, 80, 80 | N, selftest |
-| selftest_neg_mismatch | 45 to 51 | 47 | every sample | 2 counts | samples 1 to 4 at tt: 47, 47, 47, 47 | N, selftest |
-| transfer | at most 3 counts | 0 counts | tt only | 3 counts | 24, 48 and 72 ones | N, transfer |
-| ota1_gain | at least 60 dB | 73.35 dB | ss_hot | 13.35 dB | 81.99, 73.35, 80.11, 83.85 | N, ota1 (both configurations) |
-| supply | at most 250 uA | 100.7 uA | tt only | 149.3 uA | tt only | N, supply |
-| stability_ota1 | at least 60 deg | 76.90 deg | ff_cold | 16.90 deg | 77.98, 79.53, 79.89, 76.90 | N, stability |
-| stability_ota2 | at least 60 deg | 76.89 deg | ff_cold | 16.89 deg | 77.60, 78.19, 78.37, 76.89 | N, stability |
-| stability_cmfb1 | at least 45 deg | 86.13 deg | ff_cold | 41.13 deg | 86.55, 87.96, 89.08, 86.13 | N, stability |
-| stability_cmfb2 | at least 45 deg | 84.29 deg | ss_cold | 39.29 deg | 84.74, 84.77, 84.29, 85.14 | N, stability |
-| startup | at most 30 mV | 12.71 mV | ff_cold | 17.29 mV | 5.12, 7.12, 10.59, 12.71 | N, startup |
-| logic_bench | 0 failures | 0 | one run | 0 | | N, seqbench |
-| logic_reset | 0 unknown outputs | 0 | one run | 0 | | N, seqbench |
-| flow_violations | 0 | 0 | slow and fast | 0 | | N, flow |
-| slack_slow | at least 0 ns | 0.270 ns | slow | 0.270 ns | hold; setup over 386 ns | N, flow |
-| slack_fast | at least 0 ns | 0.114 ns | fast | 0.114 ns | hold; setup over 386 ns | N, flow |
+| release_early | 0 releases | 0 | every corner | 0, 0, 0, 0 | schematic clkgen and swdec | O, release |
+| release_delay | at most 3 ns | 0.890 ns | ss_cold | 0.536, 0.879, 0.890, 0.356 | schematic clkgen and swdec | O, release |
+| first_decisions | 0 decisions | 0 | tt only | 0 at tt (0 at the other corners too) | model against extracted | O, selftest |
 
-The runs behind the table:
+The release bench drops RST 0.2, 1, 3, 6 and 20 ns after CLK falls and counts every release where rsti
+falls before the next rising ph1, and times the latest fall after it. On the decoder before the phase-2
+latch was added, the 0.2, 1 and 3 ns edges released about 495 ns early at tt.
 
-- N: the whole CI run (`taskset -c 0,1 bash .ci/run`, so on 2 of the 8 cores, clean clone, empty HOME,
-  alone on the machine) of the commit with the clock breakpoints, trtol 60 and the 10 ns start-up step.
-  The unit tests passed, and signoff/int1.toml (OTA1's gain in the drawn block, zero DRC errors, LVS match,
-  layout fault caught) and signoff/eucans.toml (every row at every corner, the self-test in its four
-  fixed-seed mismatch samples, three planted faults caught) both ended SIGNOFF PASS. The self-test runs are
-  driven by bist_seq in Icarus through d_cosim, which raised PASS and DONE in every one.
-- The self-test's reset releases in N: VCMI within 0.49 to 2.18 mV of 0.3 V at the corners and 1.93 to
-  2.84 mV in the samples; both output common modes within 11.04 mV of VCM at ss_cold (integrator 1) and
-  within 3.8 mV everywhere else.
+Each drawn block has a configuration of its own, with its DRC (zero errors), LVS (match) and one row on the
+block alone, simulated extracted (each integrator with the extracted bias block):
 
-The change from run K, the CI run before the whole-circuit cost was cut, in every transistor row that the
-setting can move, against a tenth of the row's margin in run K. The model, noise, ota1 and stability rows
-come from block benches that keep their own setting, and came out as in run K in every printed digit.
+| Configuration | Row | Limit | Figures at tt, ss_hot, ss_cold, ff_cold | Worst | Area | Wiring | Run |
+|---|---|---|---|---|---|---|---|
+| int1 | ota1_gain (locked) | at least 60 dB | 81.99, 73.35, 80.11, 83.85 dB | 73.35 dB | 117,681 um2 | 4,590 fF | O |
+| int2 | ota2_gain | at least 50 dB | 75.39, 62.35, 69.16, 77.43 dB | 62.35 dB | 32,605 um2 | 1,916 fF | O |
+| comparator | decision_time | at most 50 ns | 2.41, 3.94, 4.21, 1.64 ns | 4.21 ns | 3,780 um2 | 335 fF | O |
 
-| Row | Run K | Run N | Change | A tenth of the margin |
+The comparator's figure is the slower of the two signs of a 1 mV input, from the rising ph1 to D at half
+supply, with the DOUT buffer, the d wire and the switch decoder's inputs as its load.
+
+The runs behind the tables:
+
+- O: the whole CI run (`bash .ci/run` on a clean clone, empty HOME, alone on the 8-core machine) of the
+  commit that drew integrator 2 and the comparator. The unit tests passed, and signoff/int1.toml,
+  signoff/int2.toml, signoff/comparator.toml and signoff/eucans.toml (every row at every corner, the
+  self-test in its four fixed-seed mismatch samples, three planted faults caught) ended SIGNOFF PASS. The
+  self-test runs are driven by bist_seq in Icarus through d_cosim, which raised PASS and DONE in every one.
+- The self-test's reset releases in O: VCMI within 0.74 to 1.41 mV of 0.3 V at the corners and 0.83 to
+  1.39 mV in the samples; both output common modes within 11.13 mV of VCM at ss_cold (integrator 1) and
+  within 3.92 mV everywhere else.
+
+The change from run N, the CI run before integrator 2 and the comparator were drawn and RST was re-timed,
+in every transistor row, against a tenth of the row's margin in run N:
+
+| Row | Run N | Run O | Change | A tenth of the margin |
 |---|---|---|---|---|
 | swing1 (worst, ff_cold) | 0.469 Vref | 0.469 Vref | under 0.001 Vref | 0.013 Vref |
-| swing2 (worst) | 0.211 Vref at tt | 0.214 Vref at ff_cold (0.206 in run K) | +0.008 Vref at ff_cold | 0.039 Vref |
+| swing2 (worst, ff_cold) | 0.214 Vref | 0.218 Vref | +0.004 Vref | 0.039 Vref |
 | function | 1 count at every corner | 1 count at every corner | none | |
 | agreement (worst, ff_cold) | 1.06% | 1.06% | under 0.01 points | 0.89 points |
-| selftest_pos and selftest_pos_mismatch | 80 everywhere | 80 everywhere | none | |
-| selftest_neg and selftest_neg_mismatch | 47 everywhere | 47 everywhere | none | |
-| transfer | 24, 48 and 72 ones | 24, 48 and 72 ones | none | |
-| supply | 100.71 uA | 100.71 uA | under 0.01 uA | 14.9 uA |
-| startup (worst, ff_cold) | 11.24 mV | 12.71 mV | +1.47 mV (ss_cold +0.31, tt +0.07, ss_hot -0.03) | 1.88 mV |
-| planted OTA2 fault, startup | 378.4 to 494.1 mV | 378.8 to 494.2 mV | under 0.5 mV | caught at every corner |
+| selftest_pos and selftest_pos_mismatch | 80 everywhere | 81 but at ss_cold and in samples 1, 3 and 4 (80) | +1 count | |
+| selftest_neg and selftest_neg_mismatch | 47 everywhere | 47, or 48 at ss_hot and in samples 2 and 4 | up to +1 count | |
+| transfer | 24, 48 and 72 ones | 25, 48 and 72 ones | 1 count at -0.5 FS | |
+| supply | 100.71 uA | 101.94 uA | +1.23 uA | 14.9 uA |
+| startup (worst) | 12.71 mV at ff_cold | 10.12 mV at ss_cold | -2.59 mV | 1.73 mV |
+| planted OTA2 fault, startup | 378.8 to 494.2 mV | 469.6 to 537.3 mV | lowest +90.8 mV, highest +43.1 mV | caught at every corner |
+
+The self-test counts moved for two reasons. The release now comes one rising ph1 later, so the count takes
+v[0..127] with the preset first decision, whose ideal counts are 80 and 48 for both ways that the exact ties
+of the ideal loop can break. The drawn integrator 1 then adds wiring between group A's bottom-plate routes and
+the top plates, which makes the test charge about 4% larger than Vref/4 (pending, int1_group_a_wiring), and
+so gives 81 and 47 at tt. In supply runs at tt with one block drawn at a time, the extracted integrator 2
+added 0.95 uA and the extracted comparator 0.26 uA. Why the -0.5 FS transfer level moved by one count was
+not traced, since the release, the test share and three extracted blocks changed together.
 
 The model's parameters come from its own block benches at each corner (ss_hot, the worst corner of the model
-rows: OTA1 gain 73.4 dB, OTA2 gain 62.4 dB). The comparator noise is the scaling tool's 1 mV estimate, not a
-measurement.
+rows: OTA1 gain 73.4 dB, OTA2 gain 62.4 dB). In run O the model's OTA2 gain bench still joined its DC paths
+through inductors and read 63.29 dB at ss_cold where the drawn block's own bench reads 69.16 dB (Design
+failures, Model's OTA2 gain at ss_cold read 6 dB low). The comparator noise is the scaling tool's 1 mV
+estimate, not a measurement.
 
-The planted faults, each a patch applied to a copy by the faults check of N, were all caught: bist_seq's
+The planted faults, each a patch applied to a copy by the faults check of O, were all caught: bist_seq's
 +Vref/4 window made one count short by logic_bench (132 failures); group A's bottom plate strapped to group
-B in the layout script by LVS in signoff/int1.toml; the OTA1 tail slipped to a tenth by snr (73.96 to
-76.54 dB at the four corners, worst at ss_hot, limit 78); and OTA2's CMFB references swapped by startup
-(378.8 to 494.2 mV at the four corners, worst at ff_cold, limit 30).
+B in integrator 1's layout script by LVS in signoff/int1.toml; set and clr crossed at the comparator's SR
+latch in its layout script by LVS in signoff/comparator.toml; the OTA1 tail slipped to a tenth by snr (74.16
+to 76.65 dB at the four corners, worst at ss_hot, limit 78); and OTA2's CMFB references swapped in integrator
+2's layout script and schematic by startup (469.6 to 537.3 mV at the four corners, worst at ff_cold, limit 30).
 
 ## Curves
 
@@ -340,8 +386,14 @@ of slope one through the small-signal points reaches 0 dB SNR.
   transistors' at tt only.
 - Mismatch is run on 4 fixed-seed samples of the self-test at typical only. Offsets are not trimmed, and
   the model's offsets come from block benches without mismatch (zero within their resolution).
-- The crossings outside the sign-off corners were run once, by hand, outside CI, with their own
-  configuration's solver setting, which does not lower KLU's pivot threshold.
+- The crossings outside the sign-off corners were run once, by hand, outside CI, before integrator 2 and
+  the comparator were drawn and RST was re-timed, and with a solver setting that did not lower KLU's pivot
+  threshold. Their configuration now takes the drawn blocks and the shared setting, but has not been run
+  again.
 - The scaling comparison is on the ideal loop with computed noise, not on transistors.
-- The whole CI run after the cost cut was measured on 2 cores only, not against the 60 minutes on 8 cores of the EUCANS architecture's budget (signoff/pending).
+- The whole CI run with integrator 2 and the comparator drawn was measured on 8 cores only (39.3 minutes in
+  run O). No 2-core run has been made since they were drawn (signoff/pending).
+- In the drawn integrator 1 the routes of group A couple unequally to the top plates of the two sides
+  (22.9 and 41.2 fF), so the test charge is about 4% over Vref/4 and the two halves of Cs1 differ by that
+  wiring (signoff/pending).
 - No silicon exists, and nothing here is measured on a chip.

@@ -283,7 +283,8 @@ The model counts its preset first decision D = 1 inside the count window, one de
 transistors, whose first counted decision is the one after it. Its first 16 decisions at +Vref/4 are
 1001110101101011, the transistors' 0011101011011010. Both totals over 128 decisions still come to 80 and 48
 because of the tie above, and the swing agreement (0.97% at tt) is unaffected, but the model's decision
-stream is shifted by one against the transistors'. It is not mended yet.
+stream is shifted by one against the transistors'. It was mended when RST was re-timed (Reset released
+through the open phase-1 latch).
 
 ## Co-simulated self-test stopped at ss_cold
 
@@ -666,3 +667,15 @@ own gain bench reads 69.16 dB (CI run O, model and ota2 benches at ss_cold). The
 mended in the gain bench of integrator 2's configuration. The model deck now takes zero-volt sources too,
 its operating point converges in gmin stepping, and `signoff sim` of the model at ss_cold gave 69.16 dB
 (snr 80.87 dB there against 81.26 dB with the low gain, the seeded noise meeting another decision stream).
+
+## CI run O, with integrator 2 and the comparator drawn
+
+`.ci/run` on a clean clone of the commit that drew integrator 2 and the comparator and re-timed RST (run O,
+empty HOME, alone on the 8-core machine): 228 unit tests passed, and signoff/int1.toml, signoff/int2.toml,
+signoff/comparator.toml and signoff/eucans.toml ended SIGNOFF PASS, with the five planted faults caught (three
+in the whole circuit, one layout fault each in integrator 1 and the comparator). No whole-circuit log holds
+'Timestep too small' or 'gmin stepping failed'. It took 39.3 minutes and 4.32 hours of user CPU. Two block
+benches' operating points failed gmin stepping: the model's OTA2 gain deck at tt and ss_cold (and the same
+deck in the swing bench's model side), which fell to the transient fallback and read low at ss_cold (the
+section above), and the stability bench's phase-1 deck at ff_cold, where source stepping then converged. The
+gain deck was mended after run O.
