@@ -41,32 +41,32 @@ Open items, with their reasons, are in signoff/pending.
 
 | Row | Limit | Worst figure | Worst corner | Margin | Figures at tt, ss_hot, ss_cold, ff_cold | Source | Run |
 |---|---|---|---|---|---|---|---|
-| snr | at least 78 dB | 80.69 dB | ss_hot | 2.69 dB | 81.22, 80.69, 81.26, 81.31 | model | O, model |
-| dr | at least 81 dB | 86.57 dB | ss_hot | 5.57 dB | 86.98, 86.57, 87.55, 87.30 | model | O, model |
-| dr_stretch | at least 83 dB | 86.57 dB | ss_hot | 3.57 dB | as dr | model | O, model |
-| snr_m2p5_stretch | at least 80 dB | 81.84 dB | tt | 1.84 dB | 81.84, 82.10, 82.44, 82.82 | model | O, model |
-| noise | at most 20 uVrms | 14.05 uVrms | ss_hot only | 5.95 uVrms | estimate, ss_hot only | extracted integrator 1 | O, noise |
-| swing1 | at most 0.6 Vref | 0.469 Vref | ff_cold | 0.131 Vref | 0.469, 0.468, 0.468, 0.469 | extracted | O, swing |
-| swing2 | at most 0.6 Vref | 0.218 Vref | ff_cold | 0.382 Vref | 0.217, 0.215, 0.215, 0.218 | extracted | O, swing |
-| function | at most 3 counts | 1 count | every corner | 2 counts | 174 ones of 175 at each | extracted | O, swing |
-| agreement | at most 10% | 1.06% | ff_cold | 8.94 points | 0.97, 0.82, 0.74, 1.06 | model against extracted | O, swing |
-| selftest_pos | 77 to 83 | 81 | tt, ss_hot, ff_cold | 2 counts | 81, 81, 80, 81 | extracted | O, selftest |
-| selftest_neg | 45 to 51 | 47 | tt, ss_cold, ff_cold | 2 counts | 47, 48, 47, 47 | extracted | O, selftest |
-| selftest_pos_mismatch | 77 to 83 | 81 | sample 2 | 2 counts | samples 1 to 4 at tt: 80, 81, 80, 80 | extracted | O, selftest |
-| selftest_neg_mismatch | 45 to 51 | 47 | samples 1 and 3 | 2 counts | samples 1 to 4 at tt: 47, 48, 47, 48 | extracted | O, selftest |
-| transfer | at most 3 counts | 1 count | tt only | 2 counts | 25, 48 and 72 ones | extracted | O, transfer |
-| ota1_gain | at least 60 dB | 73.35 dB | ss_hot | 13.35 dB | 81.99, 73.35, 80.11, 83.85 | extracted integrator 1 | O, ota1 (eucans and int1 configurations) |
-| supply | at most 250 uA | 101.9 uA | tt only | 148.1 uA | tt only | extracted | O, supply |
-| stability_ota1 | at least 60 deg | 79.11 deg | ff_cold | 19.11 deg | 79.97, 81.29, 81.95, 79.11 | extracted integrator 1 | O, stability |
-| stability_ota2 | at least 60 deg | 81.69 deg | ff_cold | 21.69 deg | 81.89, 82.04, 82.36, 81.69 | extracted integrator 2 | O, stability |
-| stability_cmfb1 | at least 45 deg | 88.60 deg | ff_cold | 43.60 deg | 88.77, 89.75, 90.07, 88.60 | extracted integrator 1 | O, stability |
-| stability_cmfb2 | at least 45 deg | 88.86 deg | ss_cold | 43.86 deg | 88.91, 89.09, 88.86, 89.14 | extracted integrator 2 | O, stability |
-| startup | at most 30 mV | 10.12 mV | ss_cold | 19.88 mV | 4.21, 6.84, 10.12, 6.46 | extracted | O, startup |
-| logic_bench | 0 failures | 0 | one run | 0 | | RTL | O, seqbench |
-| logic_reset | 0 unknown outputs | 0 | one run | 0 | | RTL | O, seqbench |
-| flow_violations | 0 | 0 | slow and fast | 0 | | flow | O, flow |
-| slack_slow | at least 0 ns | 0.270 ns | slow | 0.270 ns | hold; setup over 386 ns | flow | O, flow |
-| slack_fast | at least 0 ns | 0.114 ns | fast | 0.114 ns | hold; setup over 386 ns | flow | O, flow |
+| snr | at least 78 dB | 80.69 dB | ss_hot | 2.69 dB | 81.10, 80.69, 80.87, 81.31 | model | P, model |
+| dr | at least 81 dB | 86.57 dB | ss_hot | 5.57 dB | 87.05, 86.57, 87.66, 87.31 | model | P, model |
+| dr_stretch | at least 83 dB | 86.57 dB | ss_hot | 3.57 dB | as dr | model | P, model |
+| snr_m2p5_stretch | at least 80 dB | 82.10 dB | ss_hot | 2.10 dB | 82.32, 82.10, 82.51, 82.82 | model | P, model |
+| noise | at most 20 uVrms | 14.05 uVrms | ss_hot only | 5.95 uVrms | estimate, ss_hot only | extracted integrator 1 | P, noise |
+| swing1 | at most 0.6 Vref | 0.469 Vref | ff_cold | 0.131 Vref | 0.469, 0.468, 0.468, 0.469 | extracted | P, swing |
+| swing2 | at most 0.6 Vref | 0.218 Vref | ff_cold | 0.382 Vref | 0.217, 0.215, 0.215, 0.218 | extracted | P, swing |
+| function | at most 3 counts | 1 count | every corner | 2 counts | 174 ones of 175 at each | extracted | P, swing |
+| agreement | at most 10% | 1.06% | ff_cold | 8.94 points | 0.97, 0.82, 0.74, 1.06 | model against extracted | P, swing |
+| selftest_pos | 77 to 83 | 81 | tt, ss_hot, ff_cold | 2 counts | 81, 81, 80, 81 | extracted | P, selftest |
+| selftest_neg | 45 to 51 | 47 | tt, ss_cold, ff_cold | 2 counts | 47, 48, 47, 47 | extracted | P, selftest |
+| selftest_pos_mismatch | 77 to 83 | 81 | sample 2 | 2 counts | samples 1 to 4 at tt: 80, 81, 80, 80 | extracted | P, selftest |
+| selftest_neg_mismatch | 45 to 51 | 47 | samples 1 and 3 | 2 counts | samples 1 to 4 at tt: 47, 48, 47, 48 | extracted | P, selftest |
+| transfer | at most 3 counts | 1 count | tt only | 2 counts | 25, 48 and 72 ones | extracted | P, transfer |
+| ota1_gain | at least 60 dB | 73.35 dB | ss_hot | 13.35 dB | 81.99, 73.35, 80.11, 83.85 | extracted integrator 1 | P, ota1 (eucans and int1 configurations) |
+| supply | at most 250 uA | 101.9 uA | tt only | 148.1 uA | tt only | extracted | P, supply |
+| stability_ota1 | at least 60 deg | 79.11 deg | ff_cold | 19.11 deg | 79.97, 81.29, 81.95, 79.11 | extracted integrator 1 | P, stability |
+| stability_ota2 | at least 60 deg | 81.69 deg | ff_cold | 21.69 deg | 81.89, 82.04, 82.36, 81.69 | extracted integrator 2 | P, stability |
+| stability_cmfb1 | at least 45 deg | 88.60 deg | ff_cold | 43.60 deg | 88.77, 89.75, 90.07, 88.60 | extracted integrator 1 | P, stability |
+| stability_cmfb2 | at least 45 deg | 88.86 deg | ss_cold | 43.86 deg | 88.91, 89.09, 88.86, 89.14 | extracted integrator 2 | P, stability |
+| startup | at most 30 mV | 10.12 mV | ss_cold | 19.88 mV | 4.21, 6.84, 10.12, 6.46 | extracted | P, startup |
+| logic_bench | 0 failures | 0 | one run | 0 | | RTL | P, seqbench |
+| logic_reset | 0 unknown outputs | 0 | one run | 0 | | RTL | P, seqbench |
+| flow_violations | 0 | 0 | slow and fast | 0 | | flow | P, flow |
+| slack_slow | at least 0 ns | 0.270 ns | slow | 0.270 ns | hold; setup over 386 ns | flow | P, flow |
+| slack_fast | at least 0 ns | 0.114 ns | fast | 0.114 ns | hold; setup over 386 ns | flow | P, flow |
 
 The stability bench breaks each loop inside the integrator netlist that it is given (the extracted
 integrators for the rows above) and again inside the schematics, which it prints beside. On the schematics
@@ -80,9 +80,9 @@ Rows of the project's own, in the same configuration:
 
 | Row | Limit | Worst figure | Worst corner | Figures at tt, ss_hot, ss_cold, ff_cold | Source | Run |
 |---|---|---|---|---|---|---|
-| release_early | 0 releases | 0 | every corner | 0, 0, 0, 0 | schematic clkgen and swdec | O, release |
-| release_delay | at most 3 ns | 0.890 ns | ss_cold | 0.536, 0.879, 0.890, 0.356 | schematic clkgen and swdec | O, release |
-| first_decisions | 0 decisions | 0 | tt only | 0 at tt (0 at the other corners too) | model against extracted | O, selftest |
+| release_early | 0 releases | 0 | every corner | 0, 0, 0, 0 | schematic clkgen and swdec | P, release |
+| release_delay | at most 3 ns | 0.890 ns | ss_cold | 0.536, 0.879, 0.890, 0.356 | schematic clkgen and swdec | P, release |
+| first_decisions | 0 decisions | 0 | tt only | 0 at tt (0 at the other corners too) | model against extracted | P, selftest |
 
 The release bench drops RST 0.2, 1, 3, 6 and 20 ns after CLK falls and counts every release where rsti
 falls before the next rising ph1, and times the latest fall after it. On the decoder before the phase-2
@@ -93,28 +93,30 @@ block alone, simulated extracted (each integrator with the extracted bias block)
 
 | Configuration | Row | Limit | Figures at tt, ss_hot, ss_cold, ff_cold | Worst | Area | Wiring | Run |
 |---|---|---|---|---|---|---|---|
-| int1 | ota1_gain (locked) | at least 60 dB | 81.99, 73.35, 80.11, 83.85 dB | 73.35 dB | 117,681 um2 | 4,590 fF | O |
-| int2 | ota2_gain | at least 50 dB | 75.39, 62.35, 69.16, 77.43 dB | 62.35 dB | 32,605 um2 | 1,916 fF | O |
-| comparator | decision_time | at most 50 ns | 2.41, 3.94, 4.21, 1.64 ns | 4.21 ns | 3,780 um2 | 335 fF | O |
+| int1 | ota1_gain (locked) | at least 60 dB | 81.99, 73.35, 80.11, 83.85 dB | 73.35 dB | 117,681 um2 | 4,590 fF | P |
+| int2 | ota2_gain | at least 50 dB | 75.39, 62.35, 69.16, 77.43 dB | 62.35 dB | 32,605 um2 | 1,916 fF | P |
+| comparator | decision_time | at most 50 ns | 2.41, 3.94, 4.21, 1.64 ns | 4.21 ns | 3,780 um2 | 335 fF | P |
 
 The comparator's figure is the slower of the two signs of a 1 mV input, from the rising ph1 to D at half
 supply, with the DOUT buffer, the d wire and the switch decoder's inputs as its load.
 
 The runs behind the tables:
 
-- O: the whole CI run (`bash .ci/run` on a clean clone, empty HOME, alone on the 8-core machine) of the
-  commit that drew integrator 2 and the comparator. The unit tests passed, and signoff/int1.toml,
+- P: the whole CI run (`bash .ci/run` on a clean clone, empty HOME, alone on the 8-core machine) of the
+  commit that drew integrator 2 and the comparator, with the model's OTA2 gain deck mended. Run O, of the
+  commit before that mend, gave the same figures in every row but the model's (snr 81.22 and 81.26 dB at tt
+  and ss_cold, the worst corner ss_hot unchanged). The unit tests passed, and signoff/int1.toml,
   signoff/int2.toml, signoff/comparator.toml and signoff/eucans.toml (every row at every corner, the
   self-test in its four fixed-seed mismatch samples, three planted faults caught) ended SIGNOFF PASS. The
   self-test runs are driven by bist_seq in Icarus through d_cosim, which raised PASS and DONE in every one.
-- The self-test's reset releases in O: VCMI within 0.74 to 1.41 mV of 0.3 V at the corners and 0.83 to
+- The self-test's reset releases in P: VCMI within 0.74 to 1.41 mV of 0.3 V at the corners and 0.83 to
   1.39 mV in the samples; both output common modes within 11.13 mV of VCM at ss_cold (integrator 1) and
   within 3.92 mV everywhere else.
 
 The change from run N, the CI run before integrator 2 and the comparator were drawn and RST was re-timed,
 in every transistor row, against a tenth of the row's margin in run N:
 
-| Row | Run N | Run O | Change | A tenth of the margin |
+| Row | Run N | Run P | Change | A tenth of the margin |
 |---|---|---|---|---|
 | swing1 (worst, ff_cold) | 0.469 Vref | 0.469 Vref | under 0.001 Vref | 0.013 Vref |
 | swing2 (worst, ff_cold) | 0.214 Vref | 0.218 Vref | +0.004 Vref | 0.039 Vref |
@@ -137,11 +139,11 @@ not traced, since the release, the test share and three extracted blocks changed
 
 The model's parameters come from its own block benches at each corner (ss_hot, the worst corner of the model
 rows: OTA1 gain 73.4 dB, OTA2 gain 62.4 dB). In run O the model's OTA2 gain bench still joined its DC paths
-through inductors and read 63.29 dB at ss_cold where the drawn block's own bench reads 69.16 dB (Design
-failures, Model's OTA2 gain at ss_cold read 6 dB low). The comparator noise is the scaling tool's 1 mV
+through inductors and read 63.29 dB at ss_cold, where the drawn block's own bench and run P read 69.16 dB
+(Design failures, Model's OTA2 gain at ss_cold read 6 dB low). The comparator noise is the scaling tool's 1 mV
 estimate, not a measurement.
 
-The planted faults, each a patch applied to a copy by the faults check of O, were all caught: bist_seq's
+The planted faults, each a patch applied to a copy by the faults check of P, were all caught: bist_seq's
 +Vref/4 window made one count short by logic_bench (132 failures); group A's bottom plate strapped to group
 B in integrator 1's layout script by LVS in signoff/int1.toml; set and clr crossed at the comparator's SR
 latch in its layout script by LVS in signoff/comparator.toml; the OTA1 tail slipped to a tenth by snr (74.16
@@ -208,11 +210,13 @@ Magic writes one capacitor for each pair of nets.
 That is 0.7% more CPU, within the spread between the two pairs (Design failures, Whole-circuit cost with
 integrator 2 and the comparator drawn).
 
-CI time: run O, the whole CI run on 8 cores (clean clone, empty HOME, alone on the machine) of the commit
-that drew integrator 2 and the comparator, took 39.3 minutes and 4.32 hours of user CPU (make test:
-2,358 s wall, 15,540 s user and 107 s system CPU, as .ci/run printed them). Its specification runs took 33.2
-minutes and the faults check 3.9. That is inside the EUCANS architecture's budget of 60 minutes on 8 cores
-and over its 30-minute aim. Run N, the CI run just after the cost cut, took 109.2 minutes and 3.58 hours of
+CI time: run P, the whole CI run on 8 cores (clean clone, empty HOME, alone on the machine) of the commit
+that drew integrator 2 and the comparator, took 42.6 minutes and 4.56 hours of user CPU (make test:
+2,553 s wall, 16,409 s user and 115 s system CPU, as .ci/run printed them). Its specification runs took 36.4
+minutes and the faults check 3.6. Run O, the same work but for one block bench's deck, took 39.3 minutes and
+4.32 hours (2,358 s wall, 15,540 s user CPU); runs K and L of one same work differed by 2.2 minutes on this
+machine. Both are inside the EUCANS architecture's budget of 60 minutes on 8 cores and over its 30-minute
+aim. Run N, the CI run just after the cost cut, took 109.2 minutes and 3.58 hours of
 user CPU on 2 of the 8 cores (`taskset -c 0,1 bash .ci/run`), over the 100 minutes aimed at on 2 cores, and
 no 2-core run has been made since integrator 2 and the comparator were drawn. Before the cut, run K took
 61.9 minutes on 8 cores (6.7 hours of user CPU), and runs J and L of the same work 64.2 and 64.1 minutes. Run

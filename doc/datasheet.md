@@ -95,7 +95,7 @@ The comparator decides on the rising edge of ph1, while x2 holds, and its SR lat
 where both DACs use it. DOUT is valid from 50 ns after CLK rises until the next rising edge, and should be
 sampled on the falling edge of CLK, as bist_seq does. In the core runs DOUT settled 14 ns after CLK rose.
 The drawn comparator decides a 1 mV input in 1.64 to 4.21 ns from the rising ph1 at the four corners
-(extracted, its own configuration in run O), against the 50 ns that its row allows.
+(extracted, its own configuration in run P), against the 50 ns that its row allows.
 
 ## Reset
 
@@ -218,32 +218,32 @@ Open items, with their reasons, are in signoff/pending.
 
 | Row | Limit | Worst figure | Worst corner | Margin | Figures at tt, ss_hot, ss_cold, ff_cold | Source | Run |
 |---|---|---|---|---|---|---|---|
-| snr | at least 78 dB | 80.69 dB | ss_hot | 2.69 dB | 81.22, 80.69, 81.26, 81.31 | model | O, model |
-| dr | at least 81 dB | 86.57 dB | ss_hot | 5.57 dB | 86.98, 86.57, 87.55, 87.30 | model | O, model |
-| dr_stretch | at least 83 dB | 86.57 dB | ss_hot | 3.57 dB | as dr | model | O, model |
-| snr_m2p5_stretch | at least 80 dB | 81.84 dB | tt | 1.84 dB | 81.84, 82.10, 82.44, 82.82 | model | O, model |
-| noise | at most 20 uVrms | 14.05 uVrms | ss_hot only | 5.95 uVrms | estimate, ss_hot only | extracted integrator 1 | O, noise |
-| swing1 | at most 0.6 Vref | 0.469 Vref | ff_cold | 0.131 Vref | 0.469, 0.468, 0.468, 0.469 | extracted | O, swing |
-| swing2 | at most 0.6 Vref | 0.218 Vref | ff_cold | 0.382 Vref | 0.217, 0.215, 0.215, 0.218 | extracted | O, swing |
-| function | at most 3 counts | 1 count | every corner | 2 counts | 174 ones of 175 at each | extracted | O, swing |
-| agreement | at most 10% | 1.06% | ff_cold | 8.94 points | 0.97, 0.82, 0.74, 1.06 | model against extracted | O, swing |
-| selftest_pos | 77 to 83 | 81 | tt, ss_hot, ff_cold | 2 counts | 81, 81, 80, 81 | extracted | O, selftest |
-| selftest_neg | 45 to 51 | 47 | tt, ss_cold, ff_cold | 2 counts | 47, 48, 47, 47 | extracted | O, selftest |
-| selftest_pos_mismatch | 77 to 83 | 81 | sample 2 | 2 counts | samples 1 to 4 at tt: 80, 81, 80, 80 | extracted | O, selftest |
-| selftest_neg_mismatch | 45 to 51 | 47 | samples 1 and 3 | 2 counts | samples 1 to 4 at tt: 47, 48, 47, 48 | extracted | O, selftest |
-| transfer | at most 3 counts | 1 count | tt only | 2 counts | 25, 48 and 72 ones | extracted | O, transfer |
-| ota1_gain | at least 60 dB | 73.35 dB | ss_hot | 13.35 dB | 81.99, 73.35, 80.11, 83.85 | extracted integrator 1 | O, ota1 (eucans and int1 configurations) |
-| supply | at most 250 uA | 101.9 uA | tt only | 148.1 uA | tt only | extracted | O, supply |
-| stability_ota1 | at least 60 deg | 79.11 deg | ff_cold | 19.11 deg | 79.97, 81.29, 81.95, 79.11 | extracted integrator 1 | O, stability |
-| stability_ota2 | at least 60 deg | 81.69 deg | ff_cold | 21.69 deg | 81.89, 82.04, 82.36, 81.69 | extracted integrator 2 | O, stability |
-| stability_cmfb1 | at least 45 deg | 88.60 deg | ff_cold | 43.60 deg | 88.77, 89.75, 90.07, 88.60 | extracted integrator 1 | O, stability |
-| stability_cmfb2 | at least 45 deg | 88.86 deg | ss_cold | 43.86 deg | 88.91, 89.09, 88.86, 89.14 | extracted integrator 2 | O, stability |
-| startup | at most 30 mV | 10.12 mV | ss_cold | 19.88 mV | 4.21, 6.84, 10.12, 6.46 | extracted | O, startup |
-| logic_bench | 0 failures | 0 | one run | 0 | | RTL | O, seqbench |
-| logic_reset | 0 unknown outputs | 0 | one run | 0 | | RTL | O, seqbench |
-| flow_violations | 0 | 0 | slow and fast | 0 | | flow | O, flow |
-| slack_slow | at least 0 ns | 0.270 ns | slow | 0.270 ns | hold; setup over 386 ns | flow | O, flow |
-| slack_fast | at least 0 ns | 0.114 ns | fast | 0.114 ns | hold; setup over 386 ns | flow | O, flow |
+| snr | at least 78 dB | 80.69 dB | ss_hot | 2.69 dB | 81.10, 80.69, 80.87, 81.31 | model | P, model |
+| dr | at least 81 dB | 86.57 dB | ss_hot | 5.57 dB | 87.05, 86.57, 87.66, 87.31 | model | P, model |
+| dr_stretch | at least 83 dB | 86.57 dB | ss_hot | 3.57 dB | as dr | model | P, model |
+| snr_m2p5_stretch | at least 80 dB | 82.10 dB | ss_hot | 2.10 dB | 82.32, 82.10, 82.51, 82.82 | model | P, model |
+| noise | at most 20 uVrms | 14.05 uVrms | ss_hot only | 5.95 uVrms | estimate, ss_hot only | extracted integrator 1 | P, noise |
+| swing1 | at most 0.6 Vref | 0.469 Vref | ff_cold | 0.131 Vref | 0.469, 0.468, 0.468, 0.469 | extracted | P, swing |
+| swing2 | at most 0.6 Vref | 0.218 Vref | ff_cold | 0.382 Vref | 0.217, 0.215, 0.215, 0.218 | extracted | P, swing |
+| function | at most 3 counts | 1 count | every corner | 2 counts | 174 ones of 175 at each | extracted | P, swing |
+| agreement | at most 10% | 1.06% | ff_cold | 8.94 points | 0.97, 0.82, 0.74, 1.06 | model against extracted | P, swing |
+| selftest_pos | 77 to 83 | 81 | tt, ss_hot, ff_cold | 2 counts | 81, 81, 80, 81 | extracted | P, selftest |
+| selftest_neg | 45 to 51 | 47 | tt, ss_cold, ff_cold | 2 counts | 47, 48, 47, 47 | extracted | P, selftest |
+| selftest_pos_mismatch | 77 to 83 | 81 | sample 2 | 2 counts | samples 1 to 4 at tt: 80, 81, 80, 80 | extracted | P, selftest |
+| selftest_neg_mismatch | 45 to 51 | 47 | samples 1 and 3 | 2 counts | samples 1 to 4 at tt: 47, 48, 47, 48 | extracted | P, selftest |
+| transfer | at most 3 counts | 1 count | tt only | 2 counts | 25, 48 and 72 ones | extracted | P, transfer |
+| ota1_gain | at least 60 dB | 73.35 dB | ss_hot | 13.35 dB | 81.99, 73.35, 80.11, 83.85 | extracted integrator 1 | P, ota1 (eucans and int1 configurations) |
+| supply | at most 250 uA | 101.9 uA | tt only | 148.1 uA | tt only | extracted | P, supply |
+| stability_ota1 | at least 60 deg | 79.11 deg | ff_cold | 19.11 deg | 79.97, 81.29, 81.95, 79.11 | extracted integrator 1 | P, stability |
+| stability_ota2 | at least 60 deg | 81.69 deg | ff_cold | 21.69 deg | 81.89, 82.04, 82.36, 81.69 | extracted integrator 2 | P, stability |
+| stability_cmfb1 | at least 45 deg | 88.60 deg | ff_cold | 43.60 deg | 88.77, 89.75, 90.07, 88.60 | extracted integrator 1 | P, stability |
+| stability_cmfb2 | at least 45 deg | 88.86 deg | ss_cold | 43.86 deg | 88.91, 89.09, 88.86, 89.14 | extracted integrator 2 | P, stability |
+| startup | at most 30 mV | 10.12 mV | ss_cold | 19.88 mV | 4.21, 6.84, 10.12, 6.46 | extracted | P, startup |
+| logic_bench | 0 failures | 0 | one run | 0 | | RTL | P, seqbench |
+| logic_reset | 0 unknown outputs | 0 | one run | 0 | | RTL | P, seqbench |
+| flow_violations | 0 | 0 | slow and fast | 0 | | flow | P, flow |
+| slack_slow | at least 0 ns | 0.270 ns | slow | 0.270 ns | hold; setup over 386 ns | flow | P, flow |
+| slack_fast | at least 0 ns | 0.114 ns | fast | 0.114 ns | hold; setup over 386 ns | flow | P, flow |
 
 The stability bench breaks each loop inside the integrator netlist that it is given (the extracted
 integrators for the rows above) and again inside the schematics, which it prints beside. On the schematics
@@ -257,9 +257,9 @@ Rows of the project's own, in the same configuration:
 
 | Row | Limit | Worst figure | Worst corner | Figures at tt, ss_hot, ss_cold, ff_cold | Source | Run |
 |---|---|---|---|---|---|---|
-| release_early | 0 releases | 0 | every corner | 0, 0, 0, 0 | schematic clkgen and swdec | O, release |
-| release_delay | at most 3 ns | 0.890 ns | ss_cold | 0.536, 0.879, 0.890, 0.356 | schematic clkgen and swdec | O, release |
-| first_decisions | 0 decisions | 0 | tt only | 0 at tt (0 at the other corners too) | model against extracted | O, selftest |
+| release_early | 0 releases | 0 | every corner | 0, 0, 0, 0 | schematic clkgen and swdec | P, release |
+| release_delay | at most 3 ns | 0.890 ns | ss_cold | 0.536, 0.879, 0.890, 0.356 | schematic clkgen and swdec | P, release |
+| first_decisions | 0 decisions | 0 | tt only | 0 at tt (0 at the other corners too) | model against extracted | P, selftest |
 
 The release bench drops RST 0.2, 1, 3, 6 and 20 ns after CLK falls and counts every release where rsti
 falls before the next rising ph1, and times the latest fall after it. On the decoder before the phase-2
@@ -270,28 +270,30 @@ block alone, simulated extracted (each integrator with the extracted bias block)
 
 | Configuration | Row | Limit | Figures at tt, ss_hot, ss_cold, ff_cold | Worst | Area | Wiring | Run |
 |---|---|---|---|---|---|---|---|
-| int1 | ota1_gain (locked) | at least 60 dB | 81.99, 73.35, 80.11, 83.85 dB | 73.35 dB | 117,681 um2 | 4,590 fF | O |
-| int2 | ota2_gain | at least 50 dB | 75.39, 62.35, 69.16, 77.43 dB | 62.35 dB | 32,605 um2 | 1,916 fF | O |
-| comparator | decision_time | at most 50 ns | 2.41, 3.94, 4.21, 1.64 ns | 4.21 ns | 3,780 um2 | 335 fF | O |
+| int1 | ota1_gain (locked) | at least 60 dB | 81.99, 73.35, 80.11, 83.85 dB | 73.35 dB | 117,681 um2 | 4,590 fF | P |
+| int2 | ota2_gain | at least 50 dB | 75.39, 62.35, 69.16, 77.43 dB | 62.35 dB | 32,605 um2 | 1,916 fF | P |
+| comparator | decision_time | at most 50 ns | 2.41, 3.94, 4.21, 1.64 ns | 4.21 ns | 3,780 um2 | 335 fF | P |
 
 The comparator's figure is the slower of the two signs of a 1 mV input, from the rising ph1 to D at half
 supply, with the DOUT buffer, the d wire and the switch decoder's inputs as its load.
 
 The runs behind the tables:
 
-- O: the whole CI run (`bash .ci/run` on a clean clone, empty HOME, alone on the 8-core machine) of the
-  commit that drew integrator 2 and the comparator. The unit tests passed, and signoff/int1.toml,
+- P: the whole CI run (`bash .ci/run` on a clean clone, empty HOME, alone on the 8-core machine) of the
+  commit that drew integrator 2 and the comparator, with the model's OTA2 gain deck mended. Run O, of the
+  commit before that mend, gave the same figures in every row but the model's (snr 81.22 and 81.26 dB at tt
+  and ss_cold, the worst corner ss_hot unchanged). The unit tests passed, and signoff/int1.toml,
   signoff/int2.toml, signoff/comparator.toml and signoff/eucans.toml (every row at every corner, the
   self-test in its four fixed-seed mismatch samples, three planted faults caught) ended SIGNOFF PASS. The
   self-test runs are driven by bist_seq in Icarus through d_cosim, which raised PASS and DONE in every one.
-- The self-test's reset releases in O: VCMI within 0.74 to 1.41 mV of 0.3 V at the corners and 0.83 to
+- The self-test's reset releases in P: VCMI within 0.74 to 1.41 mV of 0.3 V at the corners and 0.83 to
   1.39 mV in the samples; both output common modes within 11.13 mV of VCM at ss_cold (integrator 1) and
   within 3.92 mV everywhere else.
 
 The change from run N, the CI run before integrator 2 and the comparator were drawn and RST was re-timed,
 in every transistor row, against a tenth of the row's margin in run N:
 
-| Row | Run N | Run O | Change | A tenth of the margin |
+| Row | Run N | Run P | Change | A tenth of the margin |
 |---|---|---|---|---|
 | swing1 (worst, ff_cold) | 0.469 Vref | 0.469 Vref | under 0.001 Vref | 0.013 Vref |
 | swing2 (worst, ff_cold) | 0.214 Vref | 0.218 Vref | +0.004 Vref | 0.039 Vref |
@@ -314,11 +316,11 @@ not traced, since the release, the test share and three extracted blocks changed
 
 The model's parameters come from its own block benches at each corner (ss_hot, the worst corner of the model
 rows: OTA1 gain 73.4 dB, OTA2 gain 62.4 dB). In run O the model's OTA2 gain bench still joined its DC paths
-through inductors and read 63.29 dB at ss_cold where the drawn block's own bench reads 69.16 dB (Design
-failures, Model's OTA2 gain at ss_cold read 6 dB low). The comparator noise is the scaling tool's 1 mV
+through inductors and read 63.29 dB at ss_cold, where the drawn block's own bench and run P read 69.16 dB
+(Design failures, Model's OTA2 gain at ss_cold read 6 dB low). The comparator noise is the scaling tool's 1 mV
 estimate, not a measurement.
 
-The planted faults, each a patch applied to a copy by the faults check of O, were all caught: bist_seq's
+The planted faults, each a patch applied to a copy by the faults check of P, were all caught: bist_seq's
 +Vref/4 window made one count short by logic_bench (132 failures); group A's bottom plate strapped to group
 B in integrator 1's layout script by LVS in signoff/int1.toml; set and clr crossed at the comparator's SR
 latch in its layout script by LVS in signoff/comparator.toml; the OTA1 tail slipped to a tenth by snr (74.16
@@ -330,12 +332,13 @@ to 76.65 dB at the four corners, worst at ss_hot, limit 78); and OTA2's CMFB ref
 ![Integrator outputs at 0.75 FS, tt](swing_tt.png)
 
 The integrator outputs at a DC input of 0.75 of full scale after reset, from the swing bench at tt (1.2 V,
-27 C) in run K, with integrator 1 and the bias block extracted and every other block on its schematic. The
+27 C) in run P, with integrators 1 and 2, the comparator and the bias block extracted and the clock
+generator, switch decoder and DOUT buffer on their schematics. The
 dots are the settled samples just before ph1 and ph2 fall, which the swing rows take. The line is the whole
 waveform, whose spikes at the start of phase 2 come from the bottom plates stepping from the input to the DAC
-level before the output settles. The run printed settled peaks of 0.469 Vref on x1 and 0.211 Vref on x2, a
-waveform peak of 0.698 Vref on x1, 174 ones in 200 cycles, and VCMI and the worst output common mode within
-0.7 and 1.7 mV at reset release. The plot is made by `python3 -m eucans.plots swing` from the run's wave file.
+level before the output settles. The run printed settled peaks of 0.469 Vref on x1 and 0.217 Vref on x2, a
+waveform peak of 0.694 Vref on x1, 174 ones in 200 cycles, and VCMI and the worst output common mode within
+0.9 and 1.8 mV at reset release. The plot is made by `python3 -m eucans.plots swing` from the run's wave file.
 
 ![Integrator 1 as drawn](int1_layout.png)
 
@@ -362,12 +365,12 @@ and 41.6 fF in the extraction).
 ![Output spectrum at -5 dBFS, tt, model](model_spectrum_tt.png)
 
 The output spectrum of the model at -5 dBFS at tt, one seed of the four that the model bench averages
-(80.84 dB for this seed), from its record in run K (`python3 -m eucans.plots spectrum`). The dashed line is the 4 kHz band edge.
+(80.74 dB for this seed), from its record in run P (`python3 -m eucans.plots spectrum`). The dashed line is the 4 kHz band edge.
 
 ![SNR against input level, ss_hot, model](model_sweep_ss_hot.png)
 
 SNR against input level at ss_hot, the worst corner of the snr and dr rows, from the figures that the model
-bench printed in run K (`python3 -m eucans.plots sweep`). The dynamic range of 86.56 dB is read where a line
+bench printed in run P (`python3 -m eucans.plots sweep`). The dynamic range of 86.57 dB is read where a line
 of slope one through the small-signal points reaches 0 dB SNR.
 
 ## Not verified
@@ -391,8 +394,8 @@ of slope one through the small-signal points reaches 0 dB SNR.
   threshold. Their configuration now takes the drawn blocks and the shared setting, but has not been run
   again.
 - The scaling comparison is on the ideal loop with computed noise, not on transistors.
-- The whole CI run with integrator 2 and the comparator drawn was measured on 8 cores only (39.3 minutes in
-  run O). No 2-core run has been made since they were drawn (signoff/pending).
+- The whole CI run with integrator 2 and the comparator drawn was measured on 8 cores only (42.6 minutes in
+  run P). No 2-core run has been made since they were drawn (signoff/pending).
 - In the drawn integrator 1 the routes of group A couple unequally to the top plates of the two sides
   (22.9 and 41.2 fF), so the test charge is about 4% over Vref/4 and the two halves of Cs1 differ by that
   wiring (signoff/pending).

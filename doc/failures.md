@@ -679,3 +679,11 @@ benches' operating points failed gmin stepping: the model's OTA2 gain deck at tt
 deck in the swing bench's model side), which fell to the transient fallback and read low at ss_cold (the
 section above), and the stability bench's phase-1 deck at ff_cold, where source stepping then converged. The
 gain deck was mended after run O.
+
+Run P, `.ci/run` on a clean clone of the commit with the mended gain deck and the layout procedures shared by
+both integrators (the four GDS unchanged), ended SIGNOFF PASS in all four configurations with the same
+five faults caught, in 42.6 minutes and 4.56 hours of user CPU. The drawn blocks' own rows, every transistor
+row and the self-test came out as in run O in every printed digit. The model's OTA2 gain read 69.16 dB at
+ss_cold and its operating point converged at every corner. The model rows moved where the gain or the seeded
+noise moved: snr 81.10 and 80.87 dB at tt and ss_cold (81.22 and 81.26 in O), 80.69 dB at ss_hot as before.
+The stability bench's phase-1 deck at ff_cold still fails gmin stepping and converges by source stepping.
