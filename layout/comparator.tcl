@@ -110,19 +110,7 @@ proc device {name x mirrored {centred 0}} {
     }
 
     if {$width < 1.0} {
-        # Too narrow for a via beside the gate pads: source and drain leave sideways, the gate goes up
-        set y [expr {[dict get $m y0] + 0.59 + $width / 2.0}]
-        rect m2 [expr {$gate_x - 0.105}] [expr {[dict get $m y0] - 0.2}] [expr {$gate_x + 0.105}] [dict get $m gate_bottom]
-        square via1 $left $y 0.2
-        square via1 $right $y 0.2
-        rect m2 [expr {$x0 - 0.8}] [expr {$y - 0.1}] [expr {$left + 0.15}] [expr {$y + 0.1}]
-        rect m2 [expr {$right - 0.15}] [expr {$y - 0.1}] [expr {$x1 + 0.8}] [expr {$y + 0.1}]
-        square via2 [expr {$x0 - 0.6}] $y 0.2
-        square via2 [expr {$x1 + 0.6}] $y 0.2
-        drop $left_net [expr {$x0 - 0.6}] $y
-        drop $right_net [expr {$x1 + 0.6}] $y
-        square via2 $gate_x [dict get $m gate_top] 0.2
-        drop $gate $gate_x [dict get $m gate_top]
+        sideways $m $width $left_net $gate $right_net
     } else {
         foreach strip [list $left $right] net [list $left_net $right_net] {
             sd_stack $strip $middle

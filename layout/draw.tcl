@@ -211,23 +211,29 @@ proc single {name type width length fingers x top drain gate source body} {
 # A finger too narrow for a via beside its gate pads: source and drain leave sideways, the gate goes straight up
 proc narrow {name type finger length x top drain gate source body} {
     set m [mos $name $type $finger $length 1 $x [expr {$top - [height $finger]}]]
+    sideways $m $finger $source $gate $drain
+    body_stack [dict get $m x1] [dict get $m y1] $body
+    return [dict get $m x1]
+}
+
+# Sideways wiring of one narrow finger: Metal2 out to a drop on each side, the gate's drop above it
+proc sideways {m finger left_net gate right_net} {
     lassign [dict get $m strips] left right
-    set y [expr {[dict get $m y0] + 0.59 + $finger / 2.0}]
+    set x0 [dict get $m x0]
     set x1 [dict get $m x1]
+    set y [expr {[dict get $m y0] + 0.59 + $finger / 2.0}]
     set gate_x [lindex [dict get $m gates] 0]
     rect m2 [expr {$gate_x - 0.105}] [expr {[dict get $m y0] - 0.2}] [expr {$gate_x + 0.105}] [dict get $m gate_bottom]
     square via1 $left $y 0.2
     square via1 $right $y 0.2
-    rect m2 [expr {$x - 0.8}] [expr {$y - 0.1}] [expr {$left + 0.15}] [expr {$y + 0.1}]
+    rect m2 [expr {$x0 - 0.8}] [expr {$y - 0.1}] [expr {$left + 0.15}] [expr {$y + 0.1}]
     rect m2 [expr {$right - 0.15}] [expr {$y - 0.1}] [expr {$x1 + 0.8}] [expr {$y + 0.1}]
-    square via2 [expr {$x - 0.6}] $y 0.2
+    square via2 [expr {$x0 - 0.6}] $y 0.2
     square via2 [expr {$x1 + 0.6}] $y 0.2
-    drop $source [expr {$x - 0.6}] $y
-    drop $drain [expr {$x1 + 0.6}] $y
+    drop $left_net [expr {$x0 - 0.6}] $y
+    drop $right_net [expr {$x1 + 0.6}] $y
     square via2 $gate_x [dict get $m gate_top] 0.2
     drop $gate $gate_x [dict get $m gate_top]
-    body_stack $x1 [dict get $m y1] $body
-    return $x1
 }
 
 # The poly contact's own Metal1 is too short for a via, so the pad grows towards the device
