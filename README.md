@@ -180,7 +180,7 @@ edges inside clkgen (Design failures, What the time-step stops are, and Whole-ci
 They take a 20 ns maximum step, the start-up deck 10 ns. Most of a cycle's time points sit within 25 ns of
 a clock edge, and device evaluation takes 88% of the time.
 
-CPU per cycle at tt, before the cost cut (the setting of run K) and after it, in paired runs on this machine, each alone on
+CPU per cycle at tt, before the cost cut (the setting of run K) and after it, in paired runs on one machine, each alone on
 it, one after the other (user CPU of ngspice, set-up included). The decks are the sign-off decks at tt; the
 three long ones were cut to their first 40 cycles.
 
@@ -210,13 +210,16 @@ Magic writes one capacitor for each pair of nets.
 That is 0.7% more CPU, within the spread between the two pairs (Design failures, Whole-circuit cost with
 integrator 2 and the comparator drawn).
 
-CI time: run P, the whole CI run on 8 cores (clean clone, empty HOME, alone on the machine) of the commit
+CI time: run Q, `.ci/run` on a clean clone of the last commit of this work (the comparator's narrow fingers on the
+shared wiring procedure, its GDS unchanged) on another 8-core machine, empty HOME and alone on it, took 30.0 minutes
+and 3.27 hours of user CPU (make test: 1,799 s wall, 11,787 s user and 92 s system CPU); every row's worst
+figure in its four sign-off tables equals run P's. Run P, the whole CI run on 8 cores (clean clone, empty HOME, alone on the machine) of the commit
 that drew integrator 2 and the comparator, took 42.6 minutes and 4.56 hours of user CPU (make test:
 2,553 s wall, 16,409 s user and 115 s system CPU, as .ci/run printed them). Its specification runs took 36.4
 minutes and the faults check 3.6. Run O, the same work but for one block bench's deck, took 39.3 minutes and
-4.32 hours (2,358 s wall, 15,540 s user CPU); runs K and L of one same work differed by 2.2 minutes on this
-machine. Both are inside the EUCANS architecture's budget of 60 minutes on 8 cores and over its 30-minute
-aim. Run N, the CI run just after the cost cut, took 109.2 minutes and 3.58 hours of
+4.32 hours (2,358 s wall, 15,540 s user CPU); runs K and L of one same work differed by 2.2 minutes on one
+machine. All three are inside the EUCANS architecture's budget of 60 minutes on 8 cores; Q is at its 30-minute
+aim, O and P over it. Run N, the CI run just after the cost cut, took 109.2 minutes and 3.58 hours of
 user CPU on 2 of the 8 cores (`taskset -c 0,1 bash .ci/run`), over the 100 minutes aimed at on 2 cores, and
 no 2-core run has been made since integrator 2 and the comparator were drawn. Before the cut, run K took
 61.9 minutes on 8 cores (6.7 hours of user CPU), and runs J and L of the same work 64.2 and 64.1 minutes. Run

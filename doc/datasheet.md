@@ -395,7 +395,7 @@ of slope one through the small-signal points reaches 0 dB SNR.
   again.
 - The scaling comparison is on the ideal loop with computed noise, not on transistors.
 - The whole CI run with integrator 2 and the comparator drawn was measured on 8 cores only (42.6 minutes in
-  run P). No 2-core run has been made since they were drawn (signoff/pending).
+  run P, 30.0 minutes in run Q on another machine). No 2-core run has been made since they were drawn (signoff/pending).
 - In the drawn integrator 1 the routes of group A couple unequally to the top plates of the two sides
   (22.9 and 41.2 fF), so the test charge is about 4% over Vref/4 and the two halves of Cs1 differ by that
   wiring (signoff/pending).

@@ -687,3 +687,11 @@ row and the self-test came out as in run O in every printed digit. The model's O
 ss_cold and its operating point converged at every corner. The model rows moved where the gain or the seeded
 noise moved: snr 81.10 and 80.87 dB at tt and ss_cold (81.22 and 81.26 in O), 80.69 dB at ss_hot as before.
 The stability bench's phase-1 deck at ff_cold still fails gmin stepping and converges by source stepping.
+
+Run Q, `.ci/run` on a clean clone of the commit after P (the comparator's narrow fingers on the shared sideways
+wiring of the layout procedures, its GDS unchanged), on another 8-core machine, empty HOME and alone on it:
+exit 0, 228 unit tests passed, SIGNOFF PASS in all four configurations with the same five faults caught, and
+every row's worst figure in the four sign-off tables equal to run P's as the README prints
+it (the faults' own figures were not compared). make test took 1,799 s wall (30.0 minutes), 11,787 s user
+and 92 s system CPU: the same work as P in 30% less time, so the machine, not the design, made the difference.
+The stability bench's phase-1 deck at ff_cold again fails gmin stepping and converges by source stepping.
