@@ -13,7 +13,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := ota1 ota2 comparator clkgen bias swdec tgate tgate_x3 tgate_x4
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists spiceinit pytest test signoff demo sim crossings layout extracted layout-picture cosim clean
+.PHONY: all netlists spiceinit pytest test signoff demo sim crossings layout extracted layout-picture decimator-picture cosim clean
 
 all: netlists spiceinit
 
@@ -64,12 +64,14 @@ crossings: netlists extracted
 demo: netlists spiceinit
 	$(PYTHON) -m eucans.demo
 
-# The loop model at typical on its own defaults: SNR, dynamic range and a plot of the spectrum at -5 dBFS
+# The loop model at typical on its own defaults: SNR and dynamic range, the SNR of the decimation filter's
+# words in each mode, and the spectra of the decisions and of the words at -5 dBFS
 SIM_OUT ?= build/sim
 MODEL_SIMULATOR ?= verilator
 
 sim:
-	$(PYTHON) -m eucans.model --defaults --simulator $(MODEL_SIMULATOR) --out $(SIM_OUT) --png $(SIM_OUT)/model_spectrum.png
+	$(PYTHON) -m eucans.model --defaults --simulator $(MODEL_SIMULATOR) --out $(SIM_OUT) \
+	  --png $(SIM_OUT)/model_spectrum.png --words-png $(SIM_OUT)/word_spectrum.png
 
 # Integrator 1 drawn by Magic from the kit's generators. A failed script leaves no GDS behind.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -109,6 +111,12 @@ extracted: $(DRAWN:%=build/extracted/%_joined.spice)
 build/extracted/%_joined.spice: build/layout/%.gds $(NETLISTS) spice/int1.spice spice/int2.spice layout/extract.toml eucans/fingers.py
 	signoff extract layout/extract.toml $*
 	$(PYTHON) -m eucans.fingers build/extracted/$*.spice $@
+
+# Response of the decimation filter from its coefficients, for the datasheet
+decimator-picture: doc/decimator_response.png
+
+doc/decimator_response.png: rtl/decimator_coefficients.svh eucans/decimator.py
+	$(PYTHON) -m eucans.decimator plot --out $@
 
 # Picture for the documents, from KLayout's Python module
 layout-picture: doc/int1_layout.png doc/int2_layout.png doc/comparator_layout.png

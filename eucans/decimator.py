@@ -202,8 +202,20 @@ def accumulate(decisions, mode, coefficients=None, width=CIC_WIDTH):
 
 def words(decisions, mode, coefficients=None, width=CIC_WIDTH):
     """The PCM words that the filter writes within the stream, counted from its start, as integers."""
-    sums = accumulate(decisions, mode, coefficients, width)
-    return (sums + 2 ** (ROUNDING_SHIFT - 1)) >> ROUNDING_SHIFT
+    return rounded(accumulate(decisions, mode, coefficients, width))
+
+
+def rounded(sums):
+    """Words from the accumulators, rounded half up."""
+    return (np.asarray(sums, dtype=np.int64) + 2 ** (ROUNDING_SHIFT - 1)) >> ROUNDING_SHIFT
+
+
+def word_centre(index, mode):
+    """The decision (counted from the start edge) that word index stands for: its newest decision, four
+    edges before the comb takes it, less the filter's group delay."""
+    cic_ratio = ratio(mode)
+    newest = FIR_DECIMATION * (index + 1) * cic_ratio - 5
+    return newest - ((TAPS - 1) // 2 * cic_ratio + CIC_ORDER * (cic_ratio - 1) // 2)
 
 
 def settling(count):
@@ -269,22 +281,79 @@ def response_figures(coefficients=None):
         values[f"ripple_osr{osr}_db"] = ripple
         values[f"attenuation_osr{osr}_db"] = attenuation
         values[f"group_delay_osr{osr}_us"] = delay * 1e6
-    values["ripple_db"] = max(values[f"ripple_osr{osr}_db"] for osr in MODES.values())
-    values["attenuation_db"] = min(values[f"attenuation_osr{osr}_db"] for osr in MODES.values())
-    return values
+    return dict(values, **worst(values, {"ripple": max, "attenuation": min}))
+
+
+def worst(values, picks):
+    """The worst over the modes of each figure, picked by max or min from its per-mode entries."""
+    found = {}
+    for name, pick in picks.items():
+        entries = [value for key, value in values.items() if re.fullmatch(rf"{name}_osr\d+_db", key)]
+        if len(entries) != len(MODES):
+            raise DecimatorError(f"{len(entries)} modes give {name}, not {len(MODES)}")
+        found[f"{name}_db"] = pick(entries)
+    return found
+
+
+def plot(path, coefficients=None):
+    """The response of every mode against its band edge, its fold bands and the 90 dB line, with the passband
+    drawn again at the scale of its ripple."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(len(MODES), 2, figsize=(8, 7), gridspec_kw={"width_ratios": [2.2, 1]})
+    frequency = np.geomspace(10.0, SAMPLE_RATE / 2, 20000)
+    for row, (mode, osr) in zip(axes, MODES.items()):
+        band = SAMPLE_RATE / (2 * osr)
+        whole, passband = row
+        whole.semilogx(frequency, 20 * np.log10(np.maximum(magnitude(mode, frequency, coefficients), 1e-12)),
+                       linewidth=0.6)
+        for low, high in fold_bands(mode):
+            whole.axvspan(low, high, color="tab:red", alpha=0.12, linewidth=0)
+        whole.axvline(band, color="grey", linestyle="--", linewidth=0.8)
+        whole.axhline(-90, color="tab:red", linestyle=":", linewidth=0.8)
+        whole.set_ylim(-160, 10)
+        whole.set_ylabel("gain (dB)")
+        whole.set_title(f"OSR {osr}: band {band / 1e3:g} kHz, words at {4 * band / 1e3:g} kS/s, fold bands shaded",
+                        fontsize=8)
+        whole.grid(True, which="both", linewidth=0.3)
+        inside = np.linspace(0.0, band, 400)
+        passband.plot(inside / 1e3, 20 * np.log10(magnitude(mode, inside, coefficients)), linewidth=0.8)
+        for limit in (-0.05, 0.05):
+            passband.axhline(limit, color="tab:red", linestyle=":", linewidth=0.8)
+        passband.set_ylim(-0.06, 0.06)
+        passband.set_title("passband", fontsize=8)
+        passband.grid(True, linewidth=0.3)
+    axes[-1][0].set_xlabel("frequency (Hz)")
+    axes[-1][1].set_xlabel("frequency (kHz)")
+    figure.text(0.01, 0.01, "Response bench: the RTL's coefficients with the CIC, at the 1.024 MHz input rate",
+                fontsize=7, ha="left", va="bottom")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m eucans.decimator", description=__doc__)
-    parser.add_argument("action", choices=["response", "coefficients"],
+    parser.add_argument("action", choices=["response", "coefficients", "plot"],
                         help="response: print the response figures of the RTL's coefficients; "
-                             "coefficients: design the FIR and write the RTL's table")
-    parser.add_argument("--out", type=Path, default=COEFFICIENT_FILE, help="table written by 'coefficients'")
+                             "coefficients: design the FIR and write the RTL's table; plot: draw the response")
+    parser.add_argument("--out", type=Path, help="table written by 'coefficients' (default: the RTL's), or the "
+                                                  "picture drawn by 'plot'")
     args = parser.parse_args(argv)
     try:
         if args.action == "coefficients":
-            args.out.write_text(coefficient_text(design()))
-            print(f"coefficients: {args.out}")
+            out = args.out or COEFFICIENT_FILE
+            out.write_text(coefficient_text(design()))
+            print(f"coefficients: {out}")
+            return 0
+        if args.action == "plot":
+            if args.out is None:
+                raise DecimatorError("plot needs --out")
+            plot(args.out)
+            print(f"response: {args.out}")
             return 0
         values = response_figures()
     except DecimatorError as error:

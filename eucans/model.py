@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import loops, measure, noise, spectrum, spicerun
+from . import decimator, loops, measure, noise, spectrum, spicerun
 from .spicerun import ROOT
 
 DECKS = ROOT / "benches" / "model"
@@ -26,7 +26,11 @@ OSR = noise.OSR
 PERIOD = 1 / SAMPLE_RATE
 SEED = 2016
 COPIES = 4
-WARMUP = 1024
+
+# Cycles from reset to a record: long enough for the decimation filter's slowest mode to settle on the
+# decisions before the record (2,944 at OSR 512)
+WARMUP = 4096
+WORD_LEVEL = "snr_m5_db"
 
 # spectrum levels (dBFS) and the sweep that the dynamic range is fitted to
 LEVELS = {"snr_m5_db": -5.0, "snr_m2p5_db": -2.5}
@@ -334,7 +338,7 @@ class Simulator:
     def record(self, name, **plusargs):
         """Runs the testbench; returns the path of what it wrote and what it printed."""
         out = self.folder / f"{name}.txt"
-        for old in records(out):
+        for old in records(out) + records(out.with_name("lead_" + out.name)):
             old.unlink(missing_ok=True)
         arguments = [f"+{key}={value}" for key, value in plusargs.items()] + [f"+out={out.name}"]
         text = self._call(self.command + arguments, name)
@@ -358,16 +362,76 @@ def read_decisions(path, count):
     return np.frombuffer(text.encode(), dtype=np.uint8).astype(float) * 2 - 97
 
 
-def tone(simulator, level_dbfs):
-    """Spectrum of one coherent tone at level_dbfs, its noise averaged over the model's copies, and the
-    decisions of the first copy."""
+def tone_records(simulator, level_dbfs, lead=0):
+    """Decisions of every copy on one coherent tone at level_dbfs, and the lead decisions before each record."""
     name = "tone_" + f"{level_dbfs:+g}".replace(".", "p").replace("+", "p").replace("-", "m")
-    path, _ = simulator.run(name, level_mb=int(round(level_dbfs * 100)), cycles=spectrum.POINTS, warmup=WARMUP)
+    path, _ = simulator.run(name, level_mb=int(round(level_dbfs * 100)), cycles=spectrum.POINTS, warmup=WARMUP,
+                            lead=lead)
     decisions = [read_decisions(record, spectrum.POINTS) for record in records(path)]
     if len(decisions) != COPIES:
         raise ModelError(f"the {name} run wrote {len(decisions)} records, not {COPIES}")
+    leads = []
+    if lead:
+        leads = [read_decisions(record, lead) for record in records(path.with_name("lead_" + path.name))]
+        if len(leads) != COPIES:
+            raise ModelError(f"the {name} run wrote {len(leads)} lead records, not {COPIES}")
+    return decisions, leads
+
+
+def tone(simulator, level_dbfs, lead=0):
+    """Spectrum of one coherent tone at level_dbfs, its noise averaged over the model's copies, the decisions
+    of every copy and their leads."""
+    decisions, leads = tone_records(simulator, level_dbfs, lead)
     results = [spectrum.analyse(record, full_scale=1.0, full_scale_volts=REFERENCE) for record in decisions]
-    return spectrum.average(results, full_scale=1.0, full_scale_volts=REFERENCE), decisions[0]
+    return spectrum.average(results, full_scale=1.0, full_scale_volts=REFERENCE), decisions, leads
+
+
+def record_words(decisions, lead, mode):
+    """The filter's words written during one record and their sums before rounding, both at full scale 1, and
+    the decisions of the same span of time as the words, as +1 and -1.
+
+    The filter starts on the lead decisions. The words are those written at the record's edges, and each
+    stands for the input one group delay earlier, so the decisions that match them start that much before
+    the record.
+    """
+    per_word = decimator.FIR_DECIMATION * decimator.ratio(mode)
+    first = lead.size // per_word - 1
+    start = decimator.word_centre(first, mode)
+    if lead.size % per_word or first < decimator.SETTLING_WORDS or start < 0:
+        raise ModelError(f"a lead of {lead.size} decisions does not settle the filter at OSR {decimator.MODES[mode]}")
+    stream = np.concatenate([lead, decisions])
+    sums = decimator.accumulate((stream > 0).astype(np.int64), mode)
+    count = decisions.size // per_word
+    if sums.size < first + count:
+        raise ModelError(f"the filter wrote {sums.size} words, {first + count} are needed")
+    sums = sums[first:first + count]
+    words = decimator.rounded(sums)
+    exact_scale = 2.0 ** (decimator.SAMPLE_BITS + decimator.COEFFICIENT_BITS)
+    matched = stream[start:start + decisions.size]
+    return words / 2.0**decimator.WORD_BITS, sums / exact_scale, matched
+
+
+def word_figures(decisions, leads):
+    """SNR of the words of each mode against the decisions' over the same span and band, and the cost of the
+    words' rounding."""
+    figures = {}
+    for mode, osr in decimator.MODES.items():
+        band = spectrum.POINTS // (2 * osr)
+        bits, rounded, exact = [], [], []
+        for record, lead in zip(decisions, leads):
+            words, sums, matched = record_words(record, lead, mode)
+            bits.append(spectrum.analyse(matched, band_bins=band, full_scale_volts=REFERENCE))
+            rounded.append(spectrum.analyse(words, points=words.size, band_bins=band, full_scale_volts=REFERENCE))
+            exact.append(spectrum.analyse(sums, points=sums.size, band_bins=band, full_scale_volts=REFERENCE))
+        bits, rounded, exact = (spectrum.average(items, full_scale_volts=REFERENCE) for items in (bits, rounded, exact))
+        figures[f"snr_bits_osr{osr}_db"] = bits.snr_db
+        figures[f"snr_words_osr{osr}_db"] = rounded.snr_db
+        figures[f"word_loss_osr{osr}_db"] = bits.snr_db - rounded.snr_db
+        figures[f"word_rounding_osr{osr}_db"] = exact.snr_db - rounded.snr_db
+    worst = decimator.worst(figures, {"word_loss": max, "word_rounding": max})
+    figures["word_snr_loss_db"] = worst["word_loss_db"]
+    figures["word_rounding_db"] = worst["word_rounding_db"]
+    return figures
 
 
 def spectra(simulator):
@@ -375,14 +439,17 @@ def spectra(simulator):
     figures = {}
     records = {}
     for name, level in LEVELS.items():
-        result, records[name] = tone(simulator, level)
+        result, decisions, leads = tone(simulator, level, WARMUP if name == WORD_LEVEL else 0)
+        records[name] = decisions[0]
         figures[name] = result.snr_db
         figures[name.replace("snr", "sndr")] = result.sndr_db
-        if name == "snr_m5_db":
+        if name == WORD_LEVEL:
             figures["noise_m5_uvrms"] = result.noise_vrms * 1e6
+            figures.update(word_figures(decisions, leads))
+            records["words"] = {mode: record_words(decisions[0], leads[0], mode)[0] for mode in decimator.MODES}
     levels, snrs = [], []
     for level in SWEEP_DBFS:
-        result, _ = tone(simulator, level)
+        result, _, _ = tone(simulator, level)
         levels.append(result.signal_dbfs)
         snrs.append(result.snr_db)
         figures[f"snr_sweep_m{abs(level):g}_db"] = result.snr_db
@@ -424,6 +491,33 @@ def plot(decisions, path, title):
     plt.close(figure)
 
 
+def plot_words(words, path, title):
+    """Spectra of the words of every mode at -5 dBFS, each against its band edge."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(7, 4))
+    for mode, record in words.items():
+        osr = decimator.MODES[mode]
+        power = spectrum.power_spectrum(record, points=record.size)
+        rate = SAMPLE_RATE / (decimator.FIR_DECIMATION * decimator.ratio(mode))
+        frequency = np.arange(power.size) * rate / record.size
+        line, = axes.semilogx(frequency[1:], 10 * np.log10(np.maximum(power[1:], 1e-30) / 0.5), linewidth=0.6,
+                              label=f"OSR {osr}, {rate / 1e3:g} kS/s")
+        axes.axvline(SAMPLE_RATE / (2 * osr), color=line.get_color(), linestyle="--", linewidth=0.8)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("power (dBFS per bin)")
+    axes.set_ylim(-180, 5)
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
 def print_figures(values):
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
@@ -447,6 +541,7 @@ def main(argv=None):
                         help="run the model on its own typical defaults, without block benches")
     parser.add_argument("--out", default="build/sim", help="work folder with --defaults")
     parser.add_argument("--png", help="spectrum plot at -5 dBFS")
+    parser.add_argument("--words-png", help="spectrum plot of the decimation filter's words at -5 dBFS")
     args = parser.parse_args(argv)
     try:
         if args.defaults:
@@ -461,13 +556,16 @@ def main(argv=None):
             print_figures(printed_parameters)
             title = f"EUCANS model at -5 dBFS, {os.environ.get('SIGNOFF_CORNER', 'corner')} block benches"
     except (spicerun.SimulationError, measure.MeasureError, loops.NetlistError, spectrum.SpectrumError,
-            ModelError, KeyError, ValueError) as error:
+            decimator.DecimatorError, ModelError, KeyError, ValueError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1
     print_figures(results)
     if args.png and records:
         plot(records["snr_m5_db"], args.png, title)
         print(f"spectrum: {args.png}")
+    if args.words_png and records:
+        plot_words(records["words"], args.words_png, title.replace("model", "model through the decimation filter"))
+        print(f"word spectrum: {args.words_png}")
     return 0
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from eucans import loops, measure, model, noise, scaling, spectrum
+from eucans import decimator, loops, measure, model, noise, scaling, spectrum
 
 CASES = Path(__file__).parent / "cases"
 K1, K2, K3 = 1 / 7, 1 / 5, 2 / 35
@@ -131,6 +131,79 @@ def test_model_that_does_not_compile_fails(tmp_path):
 
 
 # spectra of the model
+
+def test_lead_holds_the_decisions_before_the_record_and_leaves_the_record_alone(tmp_path):
+    simulator = icarus(tmp_path)
+    path, _ = simulator.run("tone", level_mb=-500, cycles=256, warmup=512, lead=512)
+    record = "".join(path.read_text().split())
+    lead = "".join((tmp_path / "lead_tone.txt").read_text().split())
+    assert len(lead) == 512 and len(record) == 256
+    for copy in (1, 2, 3):
+        assert len("".join((tmp_path / f"lead_tone.txt.{copy}").read_text().split())) == 512
+    plain, _ = simulator.run("plain", level_mb=-500, cycles=256, warmup=512)
+    assert "".join(plain.read_text().split()) == record
+    assert not (tmp_path / "lead_plain.txt").exists()
+    n = np.arange(-512, 256)
+    _, _, v = scaling.run_loop(10 ** (-5 / 20) * np.sin(2 * np.pi * 57 * n / 65536), K1, K2, K3, 1.0)
+    assert sum(a != b for a, b in zip(lead + record, "".join("1" if d > 0 else "0" for d in v))) <= 2
+
+
+def test_lead_longer_than_the_warmup_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.tone_records(icarus(tmp_path), -5.0, lead=model.WARMUP + 64)
+
+
+def ideal_records(copies=2, level_dbfs=-5.0):
+    """Decisions of the ideal loop on the model bench's tone, each copy with its own small dither, split
+    into the lead and the record."""
+    n = np.arange(-model.WARMUP, spectrum.POINTS)
+    tone = 10 ** (level_dbfs / 20) * np.sin(2 * np.pi * spectrum.TONE_BIN * n / spectrum.POINTS)
+    records, leads = [], []
+    for copy in range(copies):
+        dither = 1e-4 * np.random.default_rng(copy).standard_normal(n.size)
+        _, _, v = scaling.run_loop(tone + dither, K1, K2, K3, 1.0)
+        v = np.where(np.asarray(v) > 0, 1.0, -1.0)
+        leads.append(v[:model.WARMUP])
+        records.append(v[model.WARMUP:])
+    return records, leads
+
+
+def test_words_of_a_record_keep_its_snr_in_every_band():
+    records, leads = ideal_records()
+    figures = model.word_figures(records, leads)
+    for osr in (128, 256, 512):
+        assert abs(figures[f"word_loss_osr{osr}_db"]) < 0.1
+        assert abs(figures[f"word_rounding_osr{osr}_db"]) < 0.05
+    # a second-order loop gains about 15 dB an octave of OSR until its own tones show
+    assert figures["snr_bits_osr256_db"] - figures["snr_bits_osr128_db"] > 9
+    assert figures["word_snr_loss_db"] == max(figures[f"word_loss_osr{osr}_db"] for osr in (128, 256, 512))
+
+
+def test_words_of_a_record_are_at_its_level_and_in_step_with_it():
+    records, leads = ideal_records(copies=1)
+    for mode in decimator.MODES:
+        words, sums, matched = model.record_words(records[0], leads[0], mode)
+        assert words.size == spectrum.POINTS // (4 * decimator.ratio(mode))
+        level = spectrum.analyse(words, points=words.size, band_bins=spectrum.POINTS // (2 * decimator.MODES[mode]))
+        assert level.signal_dbfs == pytest.approx(-5.0, abs=0.05)
+        # each word is the decisions at its centre, one group delay before it was written, which follow the
+        # tone two cycles late through the loop's two integrators; two decisions off would be 0.006 of full scale
+        first = leads[0].size // (4 * decimator.ratio(mode)) - 1
+        centres = np.array([decimator.word_centre(first + index, mode) for index in range(words.size)])
+        inputs = centres - leads[0].size - 2
+        tone = 10 ** (-5 / 20) * np.sin(2 * np.pi * spectrum.TONE_BIN * inputs / spectrum.POINTS)
+        assert np.max(np.abs(words - tone)) < 1e-3
+        assert matched.size == spectrum.POINTS
+        assert np.array_equal(matched[:8], np.concatenate([leads[0], records[0]])[centres[0]:centres[0] + 8])
+
+
+def test_words_of_a_short_lead_fail():
+    records, leads = ideal_records(copies=1)
+    with pytest.raises(model.ModelError):
+        model.record_words(records[0], leads[0][-1024:], 2)
+    with pytest.raises(model.ModelError):
+        model.record_words(records[0], leads[0][-4000:], 0)
+
 
 def test_record_of_wrong_length_or_garbled_fails(tmp_path):
     path = tmp_path / "record.txt"

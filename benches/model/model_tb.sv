@@ -1,7 +1,8 @@
 `timescale 1ns/1ps
 
 // Testbench of the loop model: reset, then a tone, a DC level or a self-test polarity, with every decision
-// (and for DC the states of both integrators) written to a file. The model's parameters come from
+// (and for DC the states of both integrators) written to a file, and on request the last decisions before the
+// record to a second file, as the decimation filter's history. The model's parameters come from
 // model_parameters.svh, which the model bench writes for each corner. Four copies of the model with
 // their own noise seeds run side by side, so that a spectrum can average its noise over them.
 `include "model_parameters.svh"
@@ -40,14 +41,17 @@ module model_tb;
     int tone_bin = 57;
     int cycles = POINTS;
     int warmup = 1024;
+    int lead = 0;
     int reset_cycles = 4;
     int test = 0;
     bit dc_mode = 1'b0;
     string out = "dout.txt";
+    string lead_name;
 
     real amplitude;
     int file;
     int files[RECORDS-1:1];
+    int lead_files[RECORDS];
     int ones;
     int n;
     int k;
@@ -58,10 +62,15 @@ module model_tb;
         void'($value$plusargs("tone_bin=%d", tone_bin));
         void'($value$plusargs("cycles=%d", cycles));
         void'($value$plusargs("warmup=%d", warmup));
+        void'($value$plusargs("lead=%d", lead));
         void'($value$plusargs("reset=%d", reset_cycles));
         void'($value$plusargs("test=%d", test));
         void'($value$plusargs("out=%s", out));
         if (dc_mode || test != 0) warmup = 0;
+        if (lead > warmup) begin
+            $display("model_tb: a lead of %0d decisions is longer than the warm-up of %0d", lead, warmup);
+            $finish;
+        end
         amplitude = FULL_SCALE * $pow(10.0, $itor(level_mb) / 2000.0);
         file = $fopen(out, "w");
         if (file == 0) begin
@@ -72,6 +81,16 @@ module model_tb;
             files[k] = $fopen($sformatf("%s.%0d", out, k), "w");
             if (files[k] == 0) begin
                 $display("model_tb: can't open %s.%0d", out, k);
+                $finish;
+            end
+        end
+
+        for (k = 0; k < RECORDS && lead > 0; k++) begin
+            if (k == 0) lead_name = {"lead_", out};
+            else lead_name = $sformatf("lead_%s.%0d", out, k);
+            lead_files[k] = $fopen(lead_name, "w");
+            if (lead_files[k] == 0) begin
+                $display("model_tb: can't open %s", lead_name);
                 $finish;
             end
         end
@@ -93,6 +112,10 @@ module model_tb;
             else if (test == 0) vin = amplitude * $sin(TWO_PI * $itor(tone_bin) * $itor(n) / $itor(POINTS));
             if (dc_mode && n >= 0) $fwrite(file, "%0.9e %0.9e\n", dut.x1, dut.x2);
             @(negedge clk);
+            if (n < 0 && n >= -lead) begin
+                $fwrite(lead_files[0], "%0d", dout);
+                for (k = 1; k < RECORDS; k++) $fwrite(lead_files[k], "%0d", other[k]);
+            end
             if (n >= 0 && !dc_mode) begin
                 $fwrite(file, "%0d", dout);
                 for (k = 1; k < RECORDS; k++) $fwrite(files[k], "%0d", other[k]);
@@ -109,6 +132,7 @@ module model_tb;
         if (dc_mode) $fwrite(file, "%0.9e %0.9e\n", dut.x1, dut.x2);
         $fclose(file);
         for (k = 1; k < RECORDS; k++) $fclose(files[k]);
+        for (k = 0; k < RECORDS && lead > 0; k++) $fclose(lead_files[k]);
         $display("ones = %0d", ones);
         $finish;
     end
