@@ -49,12 +49,16 @@ module decimator (
 
     // The filter is held cleared in reset, for one edge after a mode change and while the mode is undefined.
     // The clear comes from a flop, so it is released just after a falling edge and the first decision is
-    // taken at the next one.
+    // taken at the next one. No word is written at the edge that sets the clear, which would leave a runt
+    // valid pulse.
     logic clear_n;
+    logic keep;
+
+    assign keep = run && mode_used == mode_synced && mode_used != UNDEFINED;
 
     always_ff @(negedge clk or negedge rstn) begin
         if (!rstn) clear_n <= 1'b0;
-        else clear_n <= run && mode_used == mode_synced && mode_used != UNDEFINED;
+        else clear_n <= keep;
     end
 
     // CIC ratio 16, 32 or 64
@@ -158,10 +162,12 @@ module decimator (
                 for (int slot = 0; slot < SLOTS - 1; slot++) sums[slot] <= sums[slot + 1];
                 if (step == 4'd0 && finishing) begin
                     sums[SLOTS - 1] <= '0;
-                    word <= 24'((updated + (ACCUMULATOR_WIDTH'(1) <<< (ROUNDING_SHIFT - 1))) >>> ROUNDING_SHIFT);
-                    valid <= 1'b1;
-                    settling <= words_written < 4'(SETTLING_WORDS);
-                    if (words_written < 4'(SETTLING_WORDS)) words_written <= words_written + 4'd1;
+                    if (keep) begin
+                        word <= 24'((updated + (ACCUMULATOR_WIDTH'(1) <<< (ROUNDING_SHIFT - 1))) >>> ROUNDING_SHIFT);
+                        valid <= 1'b1;
+                        settling <= words_written < 4'(SETTLING_WORDS);
+                        if (words_written < 4'(SETTLING_WORDS)) words_written <= words_written + 4'd1;
+                    end
                 end else if (step == 4'(SLOTS)) begin
                     sums[SLOTS - 1] <= sums[0];
                 end else begin
