@@ -50,21 +50,23 @@ def read_figures(text, names, checks_name):
     return {name: found[name] for name in (*names, checks_name)}
 
 
-def simulate(name, sources, top, folder):
+def simulate(name, sources, top, folder, includes=(), plusargs=()):
     """Compile with iverilog into folder and run; returns what the run printed."""
     for source in sources:
         if not source.is_file():
             raise BenchError(f"missing source {source}")
     binary = folder / f"{name}.vvp"
-    command = ["iverilog", "-g2012", "-o", str(binary), "-s", top, *map(str, sources)]
+    command = ["iverilog", "-g2012", *(f"-I{path}" for path in includes), "-o", str(binary), "-s", top,
+               *map(str, sources)]
     compiled = subprocess.run(command, capture_output=True, text=True, cwd=folder)
     (folder / f"{name}.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog failed on {name}:\n{compiled.stdout}{compiled.stderr}")
-    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=folder)
+    ran = subprocess.run(["vvp", "-n", str(binary), *plusargs], capture_output=True, text=True, cwd=folder)
     (folder / f"{name}.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
-        raise BenchError(f"vvp exited with {ran.returncode} on {name}:\n{ran.stderr}")
+        tail = "\n".join((ran.stdout + ran.stderr).strip().splitlines()[-5:])
+        raise BenchError(f"vvp exited with {ran.returncode} on {name}:\n{tail}")
     return ran.stdout + ran.stderr
 
 
