@@ -48,12 +48,12 @@ signoff: netlists extracted cosim
 
 test: netlists pytest signoff
 
-# bist_seq compiled for the self-test deck, which runs it in Icarus through ngspice's d_cosim
+# bist_seq and the decimation filter for the self-test deck, which runs them in Icarus through ngspice's d_cosim
 cosim: build/cosim/bist_seq_cosim.vvp
 
-build/cosim/bist_seq_cosim.vvp: rtl/bist_seq.sv benches/bist_seq_cosim.sv
+build/cosim/bist_seq_cosim.vvp: rtl/bist_seq.sv rtl/decimator.sv rtl/decimator_coefficients.svh benches/bist_seq_cosim.sv
 	@mkdir -p build/cosim
-	iverilog -g2012 -s bist_seq_cosim -o $@ $^
+	iverilog -g2012 -I rtl -s bist_seq_cosim -o $@ $(filter %.sv,$^)
 
 # Crossings of the supply, temperature, device and passive ranges outside the sign-off corners, run by hand
 crossings: netlists extracted

@@ -13,7 +13,9 @@ rinn in_s VINN 1k
 vrstnsrc RSTN 0 pwl(0 0 {tclk/4} 0 {tclk/4+1n} {vdd})
 vtmsrc TM 0 pwl(0 0 5n 0 6n {vdd})
 
-* Sequencer, built by make cosim. Its outputs change about 3 ns after each falling CLK edge.
+* Sequencer, built by make cosim. Its outputs change about 3 ns after each falling CLK edge. The decimation
+* filter runs beside it in each mode on the same CLK, RSTN and DOUT and writes its words to decimator_words.txt
+* in the run's folder.
 abin [CLK RSTN TM DOUT] [dclk drstn dtm ddout] seqin
 .model seqin adc_bridge(in_low={vdd/2} in_high={vdd/2})
 aseq [dclk drstn dtm ddout] [dte dtp drstb dpass ddone] bist
@@ -34,7 +36,7 @@ cdone DONE 0 0.5p
 xdut VDD VSS VINP VINN VREFP VREFN VCM IBIAS CLK RST TE TP DOUT eucans_core
 
 * The sequencer starts on the third falling edge, so DONE rises just after the 267th
-.save v(vdd) v(clk) v(rst) v(dout) v(te) v(tp) v(pass) v(done) v(xdut.xint1.sump) v(xdut.xint1.sumn)
+.save v(vdd) v(clk) v(rstn) v(rst) v(dout) v(te) v(tp) v(pass) v(done) v(xdut.xint1.sump) v(xdut.xint1.sumn)
 + v(xdut.rsti) v(xdut.vcmi) v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 .tran 2n {267*tclk+60n} 0 20n
 
@@ -60,7 +62,7 @@ echo "done = $&done_level"
 
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(clk) v(rst) v(dout) v(te) v(tp) v(pass) v(done) v(xdut.rsti) v(xdut.vcmi) v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+wrdata wave.txt v(clk) v(rstn) v(rst) v(dout) v(te) v(tp) v(pass) v(done) v(xdut.rsti) v(xdut.vcmi) v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 .endc
 
 .end

@@ -76,12 +76,43 @@ def window_decisions(waves, cycles, clock="v(clk)", reset="v(rst)", data="v(dout
         inside = edges[(edges > start) & (edges < stop)][:cycles]
         if inside.size < cycles:
             raise MeasureError(f"{inside.size} clock edges between reset release at {start:.6g} s and {stop:.6g} s, not {cycles}")
-        levels = sample(time, waves[data], inside)
-        undecided = np.abs(levels - high / 2) < 0.2 * high
-        if undecided.any():
-            raise MeasureError(f"data is undecided ({levels[undecided][0]:.3f} V) at {inside[undecided][0]:.6g} s")
-        counts.append((levels > high / 2).astype(int))
+        counts.append(logic_levels(time, waves[data], inside, high))
     return counts
+
+
+def logic_levels(time, wave, when, high):
+    """The wave as 0 and 1 at the times when. A sample within 20 % of high around mid-rail is undecided and fails."""
+    levels = sample(time, wave, when)
+    undecided = np.abs(levels - high / 2) < 0.2 * high
+    if undecided.any():
+        raise MeasureError(f"data is undecided ({levels[undecided][0]:.3f} V) at {np.atleast_1d(when)[undecided][0]:.6g} s")
+    return (levels > high / 2).astype(int)
+
+
+def decisions_after_release(waves, first, clock="v(clk)", release="v(rstn)", data="v(dout)"):
+    """Data as 0 and 1 at every falling clock edge from edge number first after release rises (the next edge
+    is 1) to the end of the run, and how many of those edges a rising clock edge follows within the run.
+
+    Release must rise once and stay high.
+    """
+    for name in (clock, release, data):
+        if name not in waves:
+            raise MeasureError(f"the waveform file has no column {name}")
+    time = waves["time"]
+    high = logic_high(waves[clock])
+    if high <= 0:
+        raise MeasureError("the clock never rises")
+    risen = crossings(time, waves[release], high / 2, falling=False)
+    fallen = crossings(time, waves[release], high / 2, falling=True)
+    if risen.size != 1 or np.any(fallen > risen[0]):
+        raise MeasureError(f"{release} rises {risen.size} times or falls again, not once")
+    edges = crossings(time, waves[clock], high / 2, falling=True)
+    edges = edges[edges > risen[0]][first - 1:]
+    if not edges.size:
+        raise MeasureError(f"fewer than {first} falling clock edges after {release} rises")
+    rising = crossings(time, waves[clock], high / 2, falling=False)
+    followed = int(np.sum(edges < rising.max())) if rising.size else 0
+    return logic_levels(time, waves[data], edges, high), followed
 
 
 def release_states(waves, reset="v(xdut.rsti)", vcmi="v(xdut.vcmi)", vcm="v(vcm)",
