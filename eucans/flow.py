@@ -1,4 +1,4 @@
-"""Flow bench: bist_seq through the stock OpenROAD flow on ihp-sg13g2, routed, with slack at slow and fast."""
+"""Flow bench: a design through the stock OpenROAD flow on ihp-sg13g2, routed, with slack at slow and fast."""
 
 import argparse
 import json
@@ -10,11 +10,20 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "flow" / "config.mk"
 REPORT = ROOT / "flow" / "report.tcl"
-DESIGN = "bist_seq"
+POWER_REPORT = ROOT / "flow" / "power.tcl"
 PLATFORM = "ihp-sg13g2"
 CORNER_LIBS = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib", "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
+POWER_LIB = "sg13g2_stdcell_typ_1p20V_25C.lib"
+
+# Each design's flow configuration and, for a design whose power is reported, its input activity. Activity is
+# in transitions per clock period and duty is the share of time high, as set_power_activity takes them. DOUT
+# toggles on about half the cycles, and the decimator runs at OSR 128 (MODE 0) out of reset.
+DESIGNS = {
+    "bist_seq": {"config": ROOT / "flow" / "config.mk", "activity": None},
+    "decimator": {"config": ROOT / "flow" / "decimator" / "config.mk",
+                  "activity": [("dout", 0.5, 0.5), ("rstn", 0.0, 1.0), ("mode[*]", 0.0, 0.0)]},
+}
 
 # Violation counts that the flow writes in its metrics, by stage file
 METRICS = {
@@ -26,9 +35,11 @@ METRICS = {
 }
 CORNER_VIOLATIONS = ["setup", "hold", "max_slew", "max_capacitance", "max_fanout"]
 
-SLACK = re.compile(r"^slack (\w+) (setup|hold) (\S+)$")
+CHECKS = ["setup", "hold", "recovery", "removal"]
+SLACK = re.compile(r"^slack (\w+) (setup|hold|recovery|removal) (\S+)$")
 VIOLATION = re.compile(r"^violations (\w+) (\w+) (\S+)$")
 DRC_ENTRY = re.compile(r"^\s*violation type:", re.M)
+POWER_GROUPS = ["Sequential", "Combinational", "Clock", "Macro", "Pad"]
 
 
 class FlowError(Exception):
@@ -74,8 +85,19 @@ def metric_counts(texts):
     return counts
 
 
+def number(text, what):
+    """A finite float, or a FlowError naming what it should have been."""
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise FlowError(f"{what} '{text}' is not a number")
+    return value
+
+
 def corner_report(text, corner):
-    """Worst setup and hold slack (ns) and the violation counts of one corner's report from flow/report.tcl."""
+    """Worst slack (ns) of each check and the violation counts of one corner's report from flow/report.tcl."""
     slack, violations = {}, {}
     ended = False
     for line in text.splitlines():
@@ -84,12 +106,7 @@ def corner_report(text, corner):
         if match:
             if match[1] != corner:
                 raise FlowError(f"{corner} report: a line for corner {match[1]}")
-            try:
-                value = float(match[3])
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value):
-                raise FlowError(f"{corner} report: slack '{match[3]}' is not a number")
+            value = number(match[3], f"{corner} report: {match[2]} slack")
             if match[2] in slack:
                 raise FlowError(f"{corner} report: {match[2]} slack printed twice")
             slack[match[2]] = value
@@ -106,7 +123,7 @@ def corner_report(text, corner):
             ended = True
     if not ended:
         raise FlowError(f"{corner} report has no end line")
-    for kind in ("setup", "hold"):
+    for kind in CHECKS:
         if kind not in slack:
             raise FlowError(f"{corner} report has no {kind} slack")
         if abs(slack[kind]) > 1e6:
@@ -117,8 +134,12 @@ def corner_report(text, corner):
     return slack, violations
 
 
-def figures(drc_text, metric_texts, corner_texts):
-    """All figures of the flow bench from the route DRC report, the stage metrics and both corner reports."""
+def figures(drc_text, metric_texts, corner_texts, asynchronous=False):
+    """All figures of the flow bench from the route DRC report, the stage metrics and both corner reports.
+
+    The worst slack of a corner covers every check. Recovery and removal get figures of their own only when
+    asked, so that bist_seq keeps the figures it has always printed.
+    """
     values = {"route_drc": route_drc_count(drc_text)}
     metrics = metric_counts(metric_texts)
     routed = metrics.pop("detailedroute__route__drc_errors")
@@ -130,12 +151,71 @@ def figures(drc_text, metric_texts, corner_texts):
         if corner not in corner_texts:
             raise FlowError(f"no {corner} corner report")
         slack, violations = corner_report(corner_texts[corner], corner)
-        values[f"slack_{corner}_ns"] = min(slack["setup"], slack["hold"])
-        values[f"setup_{corner}_ns"] = slack["setup"]
-        values[f"hold_{corner}_ns"] = slack["hold"]
+        values[f"slack_{corner}_ns"] = min(slack.values())
+        for kind in CHECKS if asynchronous else CHECKS[:2]:
+            values[f"{kind}_{corner}_ns"] = slack[kind]
         total += sum(violations.values())
     values["violations"] = total
     return values
+
+
+def power_report(text, activity):
+    """Cell count, cell area (um2), clock period (ns) and total power (uW) from flow/power.tcl's report.
+
+    The report must show the activity that was asked for, and its power table must add up: each group's total
+    is its internal, switching and leakage power, and the groups sum to the total row.
+    """
+    values, rows, applied = {}, {}, []
+    ended = False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] in ("cells", "cell_area", "clock") and len(words) == 2:
+            if words[0] in values:
+                raise FlowError(f"power report: {words[0]} printed twice")
+            if words[0] == "cells" and not words[1].isdigit():
+                raise FlowError(f"power report: cell count '{words[1]}' is not a count")
+            values[words[0]] = number(words[1], f"power report: {words[0]}")
+        elif words[0] == "activity" and len(words) == 4:
+            applied.append((words[1], number(words[2], "power report: activity"),
+                            number(words[3], "power report: duty")))
+        elif words[0] in POWER_GROUPS or words[0] == "Total":
+            if len(words) != 6 or not words[5].endswith("%"):
+                raise FlowError(f"power report: unexpected row '{line.strip()}'")
+            if words[0] in rows:
+                raise FlowError(f"power report: row {words[0]} printed twice")
+            row = [number(word, f"power report: {words[0]} power") for word in words[1:5]]
+            if min(row) < 0:
+                raise FlowError(f"power report: negative power in row {words[0]}")
+            rows[words[0]] = row
+        elif line.strip() == "end of power report":
+            ended = True
+    if not ended:
+        raise FlowError("power report has no end line")
+    for name in ("cells", "cell_area", "clock"):
+        if name not in values:
+            raise FlowError(f"power report has no {name} line")
+    if values["cells"] <= 0 or values["cell_area"] <= 0 or values["clock"] <= 0:
+        raise FlowError("power report: no cells, no cell area or no clock period")
+    if applied != [tuple(entry) for entry in activity]:
+        raise FlowError(f"power report: activity {applied} is not the one asked for, {list(activity)}")
+    if not re.search(r"^\s+Power\s+Power\s+Power\s+Power \(Watts\)\s*$", text, re.M):
+        raise FlowError("power report: no power table in watts")
+    for name in POWER_GROUPS + ["Total"]:
+        if name not in rows:
+            raise FlowError(f"power report has no {name} row")
+    # report_power rounds to three digits, so sums may be off by about 1%
+    for name, (internal, switching, leakage, total) in rows.items():
+        if not math.isclose(internal + switching + leakage, total, rel_tol=0.02, abs_tol=1e-12):
+            raise FlowError(f"power report: row {name} does not add up to its total")
+    group_total = sum(rows[name][3] for name in POWER_GROUPS)
+    if not math.isclose(group_total, rows["Total"][3], rel_tol=0.02, abs_tol=1e-12):
+        raise FlowError("power report: the groups do not add up to the total")
+    if rows["Total"][3] <= 0:
+        raise FlowError("power report: the total power is zero")
+    return {"cells": int(values["cells"]), "cell_area_um2": values["cell_area"], "clock_ns": values["clock"],
+            "power_uw": rows["Total"][3] * 1e6}
 
 
 def run(command, log, env=None, cwd=None):
@@ -146,14 +226,28 @@ def run(command, log, env=None, cwd=None):
         raise FlowError(f"{command[0]} exited with {done.returncode} (log {log}):\n" + "\n".join(tail))
 
 
+def activity_text(activity):
+    """The input activity as flow/power.tcl takes it: port, activity and duty, repeated."""
+    return " ".join(f"{port} {rate:g} {duty:g}" for port, rate, duty in activity)
+
+
+def assumption(activity, clock_ns):
+    """The conditions of the power figure, printed with it."""
+    inputs = ", ".join(f"{port} {rate:g} (duty {duty:g})" for port, rate, duty in activity)
+    return (f"power at {1e3 / clock_ns:.4g} MHz on {POWER_LIB} with the routed parasitics, "
+            f"input transitions per clock: {inputs}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m eucans.flow", description=__doc__)
+    parser.add_argument("--design", choices=sorted(DESIGNS), default="bist_seq", help="design (default: bist_seq)")
     parser.add_argument("--out", type=Path, default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     if args.out is None:
         print("flow failed: no run folder (set SIGNOFF_DIR or give --out)", file=sys.stderr)
         return 1
+    design = DESIGNS[args.design]
     folder = args.out.resolve()
     work = folder / "orfs"
     work.mkdir(parents=True, exist_ok=True)
@@ -164,26 +258,38 @@ def main(argv=None):
             raise FlowError("FLOW_HOME does not hold OpenROAD-flow-scripts")
         platform = flow_home / "platforms" / PLATFORM
         env = dict(os.environ, TMPDIR="/tmp", NUM_CORES="1")
-        run(["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
+        run(["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={design['config']}", f"WORK_HOME={work}",
              f"FLOW_HOME={flow_home}", "NUM_CORES=1", "finish"], folder / "flow.log", env=env, cwd=work)
 
-        results = work / "results" / PLATFORM / DESIGN / "base"
+        results = work / "results" / PLATFORM / args.design / "base"
         corner_texts = {}
         for corner, lib in CORNER_LIBS.items():
             log = folder / f"report_{corner}.log"
             run(["openroad", "-exit", "-no_init", "-threads", "1", str(REPORT)], log, cwd=folder,
                 env=dict(env, CORNER=corner, CORNER_LIBS=str(platform / "lib" / lib), RESULTS_DIR=str(results)))
             corner_texts[corner] = read_text(log)
-        logs = work / "logs" / PLATFORM / DESIGN / "base"
+        logs = work / "logs" / PLATFORM / args.design / "base"
         metric_texts = {name: read_text(logs / name) for name in METRICS if (logs / name).is_file()}
-        drc_text = read_text(work / "reports" / PLATFORM / DESIGN / "base" / "5_route_drc.rpt")
-        values = figures(drc_text, metric_texts, corner_texts)
+        drc_text = read_text(work / "reports" / PLATFORM / args.design / "base" / "5_route_drc.rpt")
+        activity = design["activity"]
+        values = figures(drc_text, metric_texts, corner_texts, asynchronous=activity is not None)
+
+        if activity is not None:
+            log = folder / "power.log"
+            run(["openroad", "-exit", "-no_init", "-threads", "1", str(POWER_REPORT)], log, cwd=folder,
+                env=dict(env, LIBERTY=str(platform / "lib" / POWER_LIB), RESULTS_DIR=str(results),
+                         ACTIVITY=activity_text(activity)))
+            power = power_report(read_text(log), activity)
+            clock_ns = power.pop("clock_ns")
+            values.update(power)
     except (FlowError, OSError) as error:
         print(f"flow failed: {error}", file=sys.stderr)
         return 1
 
     for name, value in values.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if activity is not None:
+        print(assumption(activity, clock_ns))
     return 0
 
 

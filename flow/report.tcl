@@ -1,4 +1,4 @@
-# Routed bist_seq with one corner loaded: worst setup and hold slack and the rule violations
+# Routed design with one corner loaded: worst slack of each check and the rule violations
 foreach name {CORNER_LIBS RESULTS_DIR CORNER} {
     if {![info exists ::env($name)]} {
         puts "report: $name is not set"
@@ -18,6 +18,17 @@ set setup [sta::worst_slack_cmd max]
 set hold [sta::worst_slack_cmd min]
 puts [format "slack %s setup %.4f" $corner [sta::time_sta_ui $setup]]
 puts [format "slack %s hold %.4f" $corner [sta::time_sta_ui $hold]]
+
+# Recovery and removal on their own. The worst setup and hold slack above include them already.
+foreach {check min_max} {recovery max removal min} {
+    set paths [find_timing_paths -path_group asynchronous -path_delay $min_max -group_path_count 1 -sort_by_slack]
+    if {[llength $paths] == 0} {
+        puts "slack $corner $check none"
+    } else {
+        puts [format "slack %s %s %.4f" $corner $check [sta::time_sta_ui [[lindex $paths 0] slack]]]
+    }
+}
+
 # The fanout count crashes unless the limit checks have run once
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 
