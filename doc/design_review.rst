@@ -231,6 +231,17 @@ schematics redrawn) was read against the specification, the architecture and the
      - could hide a failure; figures named the wrong source
      - The bench breaks OTA2's loops inside the extracted integrator 2, with the schematic figures beside.
      - stability_ota2 and stability_cmfb2 rows at every corner on the extracted integrator 2
+   * - 21
+     - The decimation filter would be checked only on bitstreams of the real-number model, so no run would
+       show that it samples the transistor comparator's DOUT at the edge it assumes (DOUT is valid from
+       50 ns after CLK rises, and the filter takes it on CLK's fall).
+     - a timing fault between the analog core and the filter would pass every check
+     - The filter runs in the self-test deck beside bist_seq through d_cosim on the transistors' DOUT, one
+       instance for each mode, and its words there are compared with the reference's on the same bits. No
+       cycle is added.
+     - decimator_words and decimator_words_mismatch rows (selftest bench) at every corner and mismatch
+       sample; in CI run R every word of the three filters (7 a run) equalled the reference's in all eight
+       runs
 
 Found while signing off
 -----------------------

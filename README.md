@@ -5,7 +5,9 @@ wearable biopotential chip. It is built in IHP SG13G2 on the 1.2 V sg13_lv devic
 with an oversampling ratio of 128 (a 4 kHz band), and takes a 0.5 V differential reference from outside, so
 a full-scale input is 0.5 V peak differential. A production tester raises TM and reads PASS and DONE: the
 self-test sequencer bist_seq resets both integrators, counts ones with a quarter of the sampling array on
-+Vref and then on -Vref, and checks both counts against their windows.
++Vref and then on -Vref, and checks both counts against their windows. A decimation filter in
+SystemVerilog turns DOUT into 24-bit PCM words in one of three band modes at the same clock: 4 kHz (OSR 128,
+words at 16 kS/s), 2 kHz (OSR 256, 8 kS/s) and 1 kHz (OSR 512, 4 kS/s).
 
 The interstage coefficients and capacitors come from a multicriteria scaling tool, after E. Collard-Fréchette,
 "Optimisation of the dynamic range of sigma-delta analog-to-digital converters" (M.Eng. thesis, in French,
@@ -22,12 +24,15 @@ that both integrators use.
  CLK --> CLKGEN (ph1, ph1d, ph2, ph2d and complements) --> SWDEC --> switch controls
  IBIAS --> BIAS (cascode mirrors, VCMI = VCM/2)                      |
  TM, RSTN --> BIST_SEQ --> TE, TP, RST (to SWDEC), PASS, DONE <------+
+ MODE, RSTN --> DECIMATOR (CIC, FIR) <-- DOUT, on the falling CLK edge
+                    +--> WORD[23:0], VALID, SETTLING
 ```
 
 Reset (RST, held while RSTN is low and for 4 cycles before each self-test polarity) shorts each OTA's
 outputs and inputs together, ties both outputs to VCM and each CMFB control node to its bias, keeps the
 summing nodes on VCMI and presets the comparator's latch to D = 1. The EUCANS datasheet has
-the pins, timing and the whole table with margins.
+the pins, timing and the whole table with margins, and the decimation filter's modes, word format, delays
+and response.
 
 ## Results
 
@@ -41,32 +46,32 @@ Open items, with their reasons, are in signoff/pending.
 
 | Row | Limit | Worst figure | Worst corner | Margin | Figures at tt, ss_hot, ss_cold, ff_cold | Source | Run |
 |---|---|---|---|---|---|---|---|
-| snr | at least 78 dB | 80.69 dB | ss_hot | 2.69 dB | 81.10, 80.69, 80.87, 81.31 | model | P, model |
-| dr | at least 81 dB | 86.57 dB | ss_hot | 5.57 dB | 87.05, 86.57, 87.66, 87.31 | model | P, model |
-| dr_stretch | at least 83 dB | 86.57 dB | ss_hot | 3.57 dB | as dr | model | P, model |
-| snr_m2p5_stretch | at least 80 dB | 82.10 dB | ss_hot | 2.10 dB | 82.32, 82.10, 82.51, 82.82 | model | P, model |
-| noise | at most 20 uVrms | 14.05 uVrms | ss_hot only | 5.95 uVrms | estimate, ss_hot only | extracted integrator 1 | P, noise |
-| swing1 | at most 0.6 Vref | 0.469 Vref | ff_cold | 0.131 Vref | 0.469, 0.468, 0.468, 0.469 | extracted | P, swing |
-| swing2 | at most 0.6 Vref | 0.218 Vref | ff_cold | 0.382 Vref | 0.217, 0.215, 0.215, 0.218 | extracted | P, swing |
-| function | at most 3 counts | 1 count | every corner | 2 counts | 174 ones of 175 at each | extracted | P, swing |
-| agreement | at most 10% | 1.06% | ff_cold | 8.94 points | 0.97, 0.82, 0.74, 1.06 | model against extracted | P, swing |
-| selftest_pos | 77 to 83 | 81 | tt, ss_hot, ff_cold | 2 counts | 81, 81, 80, 81 | extracted | P, selftest |
-| selftest_neg | 45 to 51 | 47 | tt, ss_cold, ff_cold | 2 counts | 47, 48, 47, 47 | extracted | P, selftest |
-| selftest_pos_mismatch | 77 to 83 | 81 | sample 2 | 2 counts | samples 1 to 4 at tt: 80, 81, 80, 80 | extracted | P, selftest |
-| selftest_neg_mismatch | 45 to 51 | 47 | samples 1 and 3 | 2 counts | samples 1 to 4 at tt: 47, 48, 47, 48 | extracted | P, selftest |
-| transfer | at most 3 counts | 1 count | tt only | 2 counts | 25, 48 and 72 ones | extracted | P, transfer |
-| ota1_gain | at least 60 dB | 73.35 dB | ss_hot | 13.35 dB | 81.99, 73.35, 80.11, 83.85 | extracted integrator 1 | P, ota1 (eucans and int1 configurations) |
-| supply | at most 250 uA | 101.9 uA | tt only | 148.1 uA | tt only | extracted | P, supply |
-| stability_ota1 | at least 60 deg | 79.11 deg | ff_cold | 19.11 deg | 79.97, 81.29, 81.95, 79.11 | extracted integrator 1 | P, stability |
-| stability_ota2 | at least 60 deg | 81.69 deg | ff_cold | 21.69 deg | 81.89, 82.04, 82.36, 81.69 | extracted integrator 2 | P, stability |
-| stability_cmfb1 | at least 45 deg | 88.60 deg | ff_cold | 43.60 deg | 88.77, 89.75, 90.07, 88.60 | extracted integrator 1 | P, stability |
-| stability_cmfb2 | at least 45 deg | 88.86 deg | ss_cold | 43.86 deg | 88.91, 89.09, 88.86, 89.14 | extracted integrator 2 | P, stability |
-| startup | at most 30 mV | 10.12 mV | ss_cold | 19.88 mV | 4.21, 6.84, 10.12, 6.46 | extracted | P, startup |
-| logic_bench | 0 failures | 0 | one run | 0 | | RTL | P, seqbench |
-| logic_reset | 0 unknown outputs | 0 | one run | 0 | | RTL | P, seqbench |
-| flow_violations | 0 | 0 | slow and fast | 0 | | flow | P, flow |
-| slack_slow | at least 0 ns | 0.270 ns | slow | 0.270 ns | hold; setup over 386 ns | flow | P, flow |
-| slack_fast | at least 0 ns | 0.114 ns | fast | 0.114 ns | hold; setup over 386 ns | flow | P, flow |
+| snr | at least 78 dB | 80.46 dB | ss_hot | 2.46 dB | 80.74, 80.46, 81.34, 81.12 | model | R, model |
+| dr | at least 81 dB | 86.70 dB | ss_hot | 5.70 dB | 86.99, 86.70, 87.48, 87.44 | model | R, model |
+| dr_stretch | at least 83 dB | 86.70 dB | ss_hot | 3.70 dB | as dr | model | R, model |
+| snr_m2p5_stretch | at least 80 dB | 81.72 dB | ss_hot | 1.72 dB | 82.34, 81.72, 82.12, 82.65 | model | R, model |
+| noise | at most 20 uVrms | 14.05 uVrms | ss_hot only | 5.95 uVrms | estimate, ss_hot only | extracted integrator 1 | R, noise |
+| swing1 | at most 0.6 Vref | 0.469 Vref | ff_cold | 0.131 Vref | 0.469, 0.468, 0.468, 0.469 | extracted | R, swing |
+| swing2 | at most 0.6 Vref | 0.218 Vref | ff_cold | 0.382 Vref | 0.217, 0.215, 0.215, 0.218 | extracted | R, swing |
+| function | at most 3 counts | 1 count | every corner | 2 counts | 174 ones of 175 at each | extracted | R, swing |
+| agreement | at most 10% | 1.06% | ff_cold | 8.94 points | 0.97, 0.82, 0.74, 1.06 | model against extracted | R, swing |
+| selftest_pos | 77 to 83 | 81 | tt, ss_hot, ff_cold | 2 counts | 81, 81, 80, 81 | extracted | R, selftest |
+| selftest_neg | 45 to 51 | 47 | tt, ss_cold, ff_cold | 2 counts | 47, 48, 47, 47 | extracted | R, selftest |
+| selftest_pos_mismatch | 77 to 83 | 81 | sample 2 | 2 counts | samples 1 to 4 at tt: 80, 81, 80, 80 | extracted | R, selftest |
+| selftest_neg_mismatch | 45 to 51 | 47 | samples 1 and 3 | 2 counts | samples 1 to 4 at tt: 47, 48, 47, 48 | extracted | R, selftest |
+| transfer | at most 3 counts | 1 count | tt only | 2 counts | 25, 48 and 72 ones | extracted | R, transfer |
+| ota1_gain | at least 60 dB | 73.35 dB | ss_hot | 13.35 dB | 81.99, 73.35, 80.11, 83.85 | extracted integrator 1 | R, ota1 (eucans and int1 configurations) |
+| supply | at most 250 uA | 101.9 uA | tt only | 148.1 uA | tt only | extracted | R, supply |
+| stability_ota1 | at least 60 deg | 79.11 deg | ff_cold | 19.11 deg | 79.97, 81.29, 81.95, 79.11 | extracted integrator 1 | R, stability |
+| stability_ota2 | at least 60 deg | 81.69 deg | ff_cold | 21.69 deg | 81.89, 82.04, 82.36, 81.69 | extracted integrator 2 | R, stability |
+| stability_cmfb1 | at least 45 deg | 88.60 deg | ff_cold | 43.60 deg | 88.77, 89.75, 90.07, 88.60 | extracted integrator 1 | R, stability |
+| stability_cmfb2 | at least 45 deg | 88.86 deg | ss_cold | 43.86 deg | 88.91, 89.09, 88.86, 89.14 | extracted integrator 2 | R, stability |
+| startup | at most 30 mV | 10.12 mV | ss_cold | 19.88 mV | 4.21, 6.84, 10.12, 6.46 | extracted | R, startup |
+| logic_bench | 0 failures | 0 | one run | 0 | | RTL | R, seqbench |
+| logic_reset | 0 unknown outputs | 0 | one run | 0 | | RTL | R, seqbench |
+| flow_violations | 0 | 0 | slow and fast | 0 | | flow | R, flow |
+| slack_slow | at least 0 ns | 0.270 ns | slow | 0.270 ns | hold; setup over 386 ns | flow | R, flow |
+| slack_fast | at least 0 ns | 0.114 ns | fast | 0.114 ns | hold; setup over 386 ns | flow | R, flow |
 
 The stability bench breaks each loop inside the integrator netlist that it is given (the extracted
 integrators for the rows above) and again inside the schematics, which it prints beside. On the schematics
@@ -80,9 +85,20 @@ Rows of the project's own, in the same configuration:
 
 | Row | Limit | Worst figure | Worst corner | Figures at tt, ss_hot, ss_cold, ff_cold | Source | Run |
 |---|---|---|---|---|---|---|
-| release_early | 0 releases | 0 | every corner | 0, 0, 0, 0 | schematic clkgen and swdec | P, release |
-| release_delay | at most 3 ns | 0.890 ns | ss_cold | 0.536, 0.879, 0.890, 0.356 | schematic clkgen and swdec | P, release |
-| first_decisions | 0 decisions | 0 | tt only | 0 at tt (0 at the other corners too) | model against extracted | P, selftest |
+| release_early | 0 releases | 0 | every corner | 0, 0, 0, 0 | schematic clkgen and swdec | R, release |
+| release_delay | at most 3 ns | 0.890 ns | ss_cold | 0.536, 0.879, 0.890, 0.356 | schematic clkgen and swdec | R, release |
+| first_decisions | 0 decisions | 0 | tt only | 0 at tt (0 at the other corners too) | model against extracted | R, selftest |
+| decimator_words | 0 words | 0 | every corner | 0, 0, 0, 0 (7 words compared in each run) | filter in Icarus on the extracted core's DOUT | R, selftest |
+| decimator_words_mismatch | 0 words | 0 | every sample | samples 1 to 4 at tt: 0, 0, 0, 0 | filter in Icarus on the extracted core's DOUT | R, selftest |
+| decimator_snr_loss | at most 0.3 dB | 0.029 dB | ff_cold | -0.0002, -0.0003, 0.003, 0.029 | model through the filter's reference | R, model |
+| decimator_rounding | at most 0.1 dB | 0.002 dB | ff_cold | 0.0009, -0.0001, 0.0002, 0.0017 | model through the filter's reference | R, model |
+| decimator_ripple | at most 0.05 dB | 0.0032 dB | OSR 512 | 0.0024, 0.0031 and 0.0032 dB at OSR 128, 256 and 512 | RTL coefficients | R, response |
+| decimator_attenuation | at least 90 dB | 93.89 dB | OSR 128 | 93.89, 94.04 and 94.08 dB at OSR 128, 256 and 512 | RTL coefficients | R, response |
+| decimator_failures | 0 | 0 | one run | 383, 191 and 95 words compared at OSR 128, 256 and 512 | RTL | R, decimator |
+| decimator_reset | 0 unknown outputs | 0 | one run | 30,683 checks in the reset test | RTL | R, decimator |
+| decimator_flow_violations | 0 | 0 | slow and fast | | flow | R, decimator_flow |
+| decimator_slack_slow | at least 0 ns | 0.280 ns | slow | hold; setup 385.5 ns, recovery 971.4 ns, removal 0.82 ns | flow | R, decimator_flow |
+| decimator_slack_fast | at least 0 ns | 0.119 ns | fast | hold; setup 386.5 ns, recovery 973.8 ns, removal 0.31 ns | flow | R, decimator_flow |
 
 The release bench drops RST 0.2, 1, 3, 6 and 20 ns after CLK falls and counts every release where rsti
 falls before the next rising ph1, and times the latest fall after it. On the decoder before the phase-2
@@ -93,25 +109,30 @@ block alone, simulated extracted (each integrator with the extracted bias block)
 
 | Configuration | Row | Limit | Figures at tt, ss_hot, ss_cold, ff_cold | Worst | Area | Wiring | Run |
 |---|---|---|---|---|---|---|---|
-| int1 | ota1_gain (locked) | at least 60 dB | 81.99, 73.35, 80.11, 83.85 dB | 73.35 dB | 117,681 um2 | 4,590 fF | P |
-| int2 | ota2_gain | at least 50 dB | 75.39, 62.35, 69.16, 77.43 dB | 62.35 dB | 32,605 um2 | 1,916 fF | P |
-| comparator | decision_time | at most 50 ns | 2.41, 3.94, 4.21, 1.64 ns | 4.21 ns | 3,780 um2 | 335 fF | P |
+| int1 | ota1_gain (locked) | at least 60 dB | 81.99, 73.35, 80.11, 83.85 dB | 73.35 dB | 117,681 um2 | 4,590 fF | R |
+| int2 | ota2_gain | at least 50 dB | 75.39, 62.35, 69.16, 77.43 dB | 62.35 dB | 32,605 um2 | 1,916 fF | R |
+| comparator | decision_time | at most 50 ns | 2.41, 3.94, 4.21, 1.64 ns | 4.21 ns | 3,780 um2 | 335 fF | R |
 
 The comparator's figure is the slower of the two signs of a 1 mV input, from the rising ph1 to D at half
 supply, with the DOUT buffer, the d wire and the switch decoder's inputs as its load.
 
 The runs behind the tables:
 
-- P: the whole CI run (`bash .ci/run` on a clean clone, empty HOME, alone on the 8-core machine) of the
-  commit that drew integrator 2 and the comparator, with the model's OTA2 gain deck mended. Run O, of the
-  commit before that mend, gave the same figures in every row but the model's (snr 81.22 and 81.26 dB at tt
-  and ss_cold, the worst corner ss_hot unchanged). The unit tests passed, and signoff/int1.toml,
+- R: the whole CI run (`bash .ci/run` on a clean clone, empty HOME, alone on the 8-core machine) of the
+  commit that added the decimation filter. The unit tests (310) passed, and signoff/int1.toml,
   signoff/int2.toml, signoff/comparator.toml and signoff/eucans.toml (every row at every corner, the
-  self-test in its four fixed-seed mismatch samples, three planted faults caught) ended SIGNOFF PASS. The
-  self-test runs are driven by bist_seq in Icarus through d_cosim, which raised PASS and DONE in every one.
-- The self-test's reset releases in P: VCMI within 0.74 to 1.41 mV of 0.3 V at the corners and 0.83 to
-  1.39 mV in the samples; both output common modes within 11.13 mV of VCM at ss_cold (integrator 1) and
-  within 3.92 mV everywhere else.
+  self-test in its four fixed-seed mismatch samples, four planted faults caught) ended SIGNOFF PASS. The
+  self-test runs are driven by bist_seq in Icarus through d_cosim, which raised PASS and DONE in every one,
+  with the decimation filter beside it in each mode. Every transistor figure, the drawn blocks' own rows and
+  the stability bench's schematic figures came out as in run P to the printed digit. The model rows moved,
+  because each model record now starts 4,096 cycles after reset rather than 1,024, so that the filter's
+  slowest mode settles on the decisions before the record: snr 80.46 dB at ss_hot against 80.69 dB in P,
+  with the seeded noise meeting another stretch of decisions.
+- P: the CI run of the commit that drew integrator 2 and the comparator, with the model's OTA2 gain deck
+  mended. Run O, of the commit before that mend, gave the same figures in every row but the model's.
+- The self-test's reset releases in R (as in P): VCMI within 0.74 to 1.41 mV of 0.3 V at the corners and
+  0.83 to 1.39 mV in the samples; both output common modes within 11.13 mV of VCM at ss_cold (integrator 1)
+  and within 3.92 mV everywhere else.
 
 The change from run N, the CI run before integrator 2 and the comparator were drawn and RST was re-timed,
 in every transistor row, against a tenth of the row's margin in run N:
@@ -139,16 +160,18 @@ not traced, since the release, the test share and three extracted blocks changed
 
 The model's parameters come from its own block benches at each corner (ss_hot, the worst corner of the model
 rows: OTA1 gain 73.4 dB, OTA2 gain 62.4 dB). In run O the model's OTA2 gain bench still joined its DC paths
-through inductors and read 63.29 dB at ss_cold, where the drawn block's own bench and run P read 69.16 dB
+through inductors and read 63.29 dB at ss_cold, where the drawn block's own bench and runs P and R read 69.16 dB
 (Design failures, Model's OTA2 gain at ss_cold read 6 dB low). The comparator noise is the scaling tool's 1 mV
 estimate, not a measurement.
 
-The planted faults, each a patch applied to a copy by the faults check of P, were all caught: bist_seq's
-+Vref/4 window made one count short by logic_bench (132 failures); group A's bottom plate strapped to group
-B in integrator 1's layout script by LVS in signoff/int1.toml; set and clr crossed at the comparator's SR
-latch in its layout script by LVS in signoff/comparator.toml; the OTA1 tail slipped to a tenth by snr (74.16
-to 76.65 dB at the four corners, worst at ss_hot, limit 78); and OTA2's CMFB references swapped in integrator
-2's layout script and schematic by startup (469.6 to 537.3 mV at the four corners, worst at ff_cold, limit 30).
+The planted faults, each a patch applied to a copy by the faults check of R, were all caught: bist_seq's
++Vref/4 window made one count short by logic_bench (132 failures); the decimation filter's CIC registers one
+bit too narrow by decimator_failures (26 failures, all at OSR 512, where a full-scale positive stream
+overflows them); group A's bottom plate strapped to group B in integrator 1's layout script by LVS in
+signoff/int1.toml; set and clr crossed at the comparator's SR latch in its layout script by LVS in
+signoff/comparator.toml; the OTA1 tail slipped to a tenth by snr (74.06 to 76.40 dB at the four corners,
+worst at ss_hot, limit 78); and OTA2's CMFB references swapped in integrator 2's layout script and schematic
+by startup (469.6 to 537.3 mV at the four corners, worst at ff_cold, limit 30).
 
 The loop the scaling tool chose (`python3 -m eucans.scaling`, ideal loop and computed noise) against two
 single-factor references: the conventional one of the reference thesis (section 3.6.3), which gives
@@ -210,16 +233,25 @@ Magic writes one capacitor for each pair of nets.
 That is 0.7% more CPU, within the spread between the two pairs (Design failures, Whole-circuit cost with
 integrator 2 and the comparator drawn).
 
-CI time: run Q, `.ci/run` on a clean clone of the last commit of this work (the comparator's narrow fingers on the
-shared wiring procedure, its GDS unchanged) on another 8-core machine, empty HOME and alone on it, took 30.0 minutes
+CI time: run R, `.ci/run` on a clean clone of the commit that added the decimation filter, on the 8-core
+machine of run Q, empty HOME and alone on it, took 40.3 minutes and 4.04 hours of user CPU (make test:
+2,420 s wall, 14,556 s user and 151 s system CPU); its specification runs took 35.8 minutes and the faults
+check 2.8. The filter's own benches ran 513 s in all, each on one core (its flow 503 s, its logic bench 9 s,
+the response bench 1 s), with 9 s more for its planted fault, and the flow, the last job to end, finished 52 s after the last self-test run, which
+is all the wall time that the filter put on the critical path. The self-test deck with the three filters in
+d_cosim took 802 and 818 s of user CPU at tt against 862 s without them, one run at a time while other work
+shared the machine, with the same 97,776 time points and the same waveforms. The rest of the 10.3 minutes between runs Q and R on one machine sits in benches whose decks did
+not change (the four swing runs took 743 to 815 s, the self-test runs 1,094 to 1,276 s); run Q's own
+per-bench times were not kept, so that part is not traced further. Run Q, `.ci/run` on a clean clone of the last commit of the work before (the comparator's narrow fingers on the
+shared wiring procedure, its GDS unchanged), on the machine of run R, empty HOME and alone on it, took 30.0 minutes
 and 3.27 hours of user CPU (make test: 1,799 s wall, 11,787 s user and 92 s system CPU); every row's worst
 figure in its four sign-off tables equals run P's. Run P, the whole CI run on 8 cores (clean clone, empty HOME, alone on the machine) of the commit
 that drew integrator 2 and the comparator, took 42.6 minutes and 4.56 hours of user CPU (make test:
 2,553 s wall, 16,409 s user and 115 s system CPU, as .ci/run printed them). Its specification runs took 36.4
 minutes and the faults check 3.6. Run O, the same work but for one block bench's deck, took 39.3 minutes and
 4.32 hours (2,358 s wall, 15,540 s user CPU); runs K and L of one same work differed by 2.2 minutes on one
-machine. All three are inside the EUCANS architecture's budget of 60 minutes on 8 cores; Q is at its 30-minute
-aim, O and P over it. Run N, the CI run just after the cost cut, took 109.2 minutes and 3.58 hours of
+machine. All four are inside the EUCANS architecture's budget of 60 minutes on 8 cores; Q is at its 30-minute
+aim, O, P and R over it. Run N, the CI run just after the cost cut, took 109.2 minutes and 3.58 hours of
 user CPU on 2 of the 8 cores (`taskset -c 0,1 bash .ci/run`), over the 100 minutes aimed at on 2 cores, and
 no 2-core run has been made since integrator 2 and the comparator were drawn. Before the cut, run K took
 61.9 minutes on 8 cores (6.7 hours of user CPU), and runs J and L of the same work 64.2 and 64.1 minutes. Run
@@ -235,12 +267,14 @@ with the packages in requirements.txt.
 
 ```
 make test            # netlists, layout, extraction, unit tests, the four sign-off runs, then signoff/pending (CI)
-make sim             # the loop model at typical on its own defaults: SNR, dynamic range, build/sim/model_spectrum.png
+make sim             # the loop model at typical on its own defaults: SNR, dynamic range, the SNR of the filter's
+                     # words in each mode, build/sim/model_spectrum.png and build/sim/word_spectrum.png
 make demo            # the whole modulator at tt on 60 cycles at +0.5 FS, build/demo/demo_tt.png
 make layout          # integrators 1 and 2, the comparator and the bias block drawn by Magic into build/layout
 make extracted       # their extraction, with each transistor's fingers joined into one device
 make crossings       # the block benches at the crossings outside the sign-off corners (by hand, not in CI)
 make layout-picture  # doc/int1_layout.png, doc/int2_layout.png and doc/comparator_layout.png from the GDS
+make decimator-picture  # doc/decimator_response.png from the decimation filter's coefficients
 ```
 
 `make test` is what CI runs (.ci/run installs the Python packages first). `signoff` is a required tool.
@@ -257,11 +291,11 @@ the runs.
 | xschem | leaf cells: ota1, ota2, comparator, clkgen, bias, swdec, tgate, tgate_x3, tgate_x4 |
 | spice | int1, int2 and eucans_core above the leaves; capacitors.json, written by the scaling tool |
 | layout | Magic Tcl scripts that draw integrators 1 and 2, the comparator and the bias block on the shared procedures of draw.tcl, the extraction configuration and the picture script |
-| rtl | bist_seq, the real-number loop model (rtl/model) and the sequencer's testbenches (rtl/tb) |
-| flow | bist_seq through the stock OpenROAD flow on ihp-sg13g2 |
+| rtl | bist_seq, the decimation filter and its coefficient table, the real-number loop model (rtl/model) and the testbenches of the sequencer and the filter (rtl/tb) |
+| flow | bist_seq and the decimation filter (flow/decimator) through the stock OpenROAD flow on ihp-sg13g2 |
 | benches | sign-off decks and the bench fixture; benches/blocks holds each block's own bench, benches/model the model's block benches |
 | crossings | configuration of the crossing runs |
-| eucans | scaling tool, SNR script, count and wave measurements, the command benches (swing, transfer, stability, noise, model, seqbench, flow) and the plots |
+| eucans | scaling tool, SNR script, count and wave measurements, the decimation filter's design and bit-exact reference, the command benches (swing, transfer, stability, noise, model, seqbench, decibench, flow) and the plots |
 | tests | unit tests; tests/cases holds inputs we wrote, tests/faults the planted faults |
 | signoff | sign-off configurations, the locked limits and the pending list |
 | doc | datasheet, design review table, design failures, crossings |

@@ -695,3 +695,40 @@ every row's worst figure in the four sign-off tables equal to run P's as the REA
 it (the faults' own figures were not compared). make test took 1,799 s wall (30.0 minutes), 11,787 s user
 and 92 s system CPU: the same work as P in 30% less time, so the machine, not the design, made the difference.
 The stability bench's phase-1 deck at ff_cold again fails gmin stepping and converges by source stepping.
+
+## Decimation filter: a runt VALID pulse at a mode change
+
+The filter's clear is a flop (clear_n) that resets the data path asynchronously, so that the clear costs no
+gate in front of every register. In the first cut, a word that fell due at the edge where clear_n fell was
+written, and VALID rose, and the clear then reset both at once. The reset test's author found it in Icarus
+as a zero-width VALID pulse in about 1 of 140 mode changes of a sweep; in silicon it would be a runt pulse
+of a clock-to-output delay plus the reset's delay, which a block that used VALID as an edge could take as a
+word. Fix: the word, VALID and SETTLING are written only while the clear's own input (keep) is high, so
+nothing is written at the edge that sets the clear. The reference's words are unchanged, since the filter
+restarts there anyway; the filter bench and the reset test gave 0 failures and 0 unknown outputs after the
+fix (`signoff sim signoff/eucans.toml decimator`).
+
+## Decimation filter flow over its four-minute aim
+
+In the first routed run of the filter, on one thread, the detailed router's first pass alone took 5:53. The levers kept in
+flow/decimator: area mapping in synthesis (first routing pass from 5:53 to 2:50), one site of padding between
+cells (pin access from 80 s to 8 s), a 500 um die in place of 450 um (first pass from 2:39 to 1:49) and lower
+global-routing capacity on Metal2 and Metal3 (routing from 4:47 to 3:51). A 600 um die, two sites of
+padding, tighter Metal2 limits, placement without timing and other routing tracks gave nothing more. The
+whole bench then took 5:49 wall and 354 s of CPU alone on the machine, with detailed routing 225 s of it.
+Clocking the registers on the rising edge of one inverted clock, in place of the falling edge (which the
+kit's flops do not have, so synthesis puts an inverter at every flop), was tried on a copy: 7,429 cells
+against 7,457 and 5:28 against 5:49, no real gain, so the filter keeps the falling edge as bist_seq does.
+The filter's bench time is recorded with the CI time in the README.
+
+## CI run R, with the decimation filter
+
+`.ci/run` on a clean clone of the commit that added the decimation filter (run R, empty HOME, alone on the
+8-core machine of run Q): exit 0, 310 unit tests passed, SIGNOFF PASS in all four configurations, with six
+faults caught (four in the whole circuit, among them the filter's CIC one bit narrow with 26 failures at OSR
+512). Every transistor figure and the drawn blocks' own rows equal run P's to the printed digit. The model
+rows moved with the records' later start (4,096 cycles after reset): snr 80.46 dB at ss_hot against 80.69 dB,
+snr_m2p5_stretch 81.72 dB against 82.10 dB, dr 86.70 dB against 86.57 dB. make test took 2,420 s wall
+(40.3 minutes) and 14,556 s of user CPU, 10.3 minutes and 2,769 s more than run Q on the same machine.
+The filter's own benches account for 513 s of that CPU and 52 s of the wall time (README, Simulation cost);
+the rest is in benches that did not change and was not traced, since run Q's per-bench times were not kept.
