@@ -48,6 +48,18 @@ def logic_high(wave):
     return float(wave.max())
 
 
+def falling_edges(waves, clock, *columns):
+    """Time, the clock's high level and its falling edges, once the clock and the other columns are found."""
+    for name in (clock, *columns):
+        if name not in waves:
+            raise MeasureError(f"the waveform file has no column {name}")
+    time = waves["time"]
+    high = logic_high(waves[clock])
+    if high <= 0:
+        raise MeasureError("the clock never rises")
+    return time, high, crossings(time, waves[clock], high / 2, falling=True)
+
+
 def count_windows(waves, cycles, clock="v(clk)", reset="v(rst)", data="v(dout)"):
     """Ones of data at the first cycles falling clock edges of each stretch with reset low."""
     return [int(np.sum(bits)) for bits in window_decisions(waves, cycles, clock, reset, data)]
@@ -59,14 +71,7 @@ def window_decisions(waves, cycles, clock="v(clk)", reset="v(rst)", data="v(dout
     A stretch starts at the first falling edge after reset falls and ends before reset rises again (or at the
     end of the run). A data sample within 20 % of the supply around mid-rail is undecided and fails.
     """
-    for name in (clock, reset, data):
-        if name not in waves:
-            raise MeasureError(f"the waveform file has no column {name}")
-    time = waves["time"]
-    high = logic_high(waves[clock])
-    if high <= 0:
-        raise MeasureError("the clock never rises")
-    edges = crossings(time, waves[clock], high / 2, falling=True)
+    time, high, edges = falling_edges(waves, clock, reset, data)
     released = crossings(time, waves[reset], high / 2, falling=True)
     asserted = crossings(time, waves[reset], high / 2, falling=False)
     counts = []
@@ -95,18 +100,11 @@ def decisions_after_release(waves, first, clock="v(clk)", release="v(rstn)", dat
 
     Release must rise once and stay high.
     """
-    for name in (clock, release, data):
-        if name not in waves:
-            raise MeasureError(f"the waveform file has no column {name}")
-    time = waves["time"]
-    high = logic_high(waves[clock])
-    if high <= 0:
-        raise MeasureError("the clock never rises")
+    time, high, edges = falling_edges(waves, clock, release, data)
     risen = crossings(time, waves[release], high / 2, falling=False)
     fallen = crossings(time, waves[release], high / 2, falling=True)
     if risen.size != 1 or np.any(fallen > risen[0]):
         raise MeasureError(f"{release} rises {risen.size} times or falls again, not once")
-    edges = crossings(time, waves[clock], high / 2, falling=True)
     edges = edges[edges > risen[0]][first - 1:]
     if not edges.size:
         raise MeasureError(f"fewer than {first} falling clock edges after {release} rises")

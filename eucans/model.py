@@ -412,14 +412,15 @@ def record_words(decisions, lead, mode):
 
 
 def word_figures(decisions, leads):
-    """SNR of the words of each mode against the decisions' over the same span and band, and the cost of the
-    words' rounding."""
-    figures = {}
+    """SNR of the words of each mode against the decisions' over the same span and band, the cost of the
+    words' rounding, and the first copy's words of each mode."""
+    figures, first_words = {}, {}
     for mode, osr in decimator.MODES.items():
         band = spectrum.POINTS // (2 * osr)
         bits, rounded, exact = [], [], []
         for record, lead in zip(decisions, leads):
             words, sums, matched = record_words(record, lead, mode)
+            first_words.setdefault(mode, words)
             bits.append(spectrum.analyse(matched, band_bins=band, full_scale_volts=REFERENCE))
             rounded.append(spectrum.analyse(words, points=words.size, band_bins=band, full_scale_volts=REFERENCE))
             exact.append(spectrum.analyse(sums, points=sums.size, band_bins=band, full_scale_volts=REFERENCE))
@@ -431,7 +432,7 @@ def word_figures(decisions, leads):
     worst = decimator.worst(figures, {"word_loss": max, "word_rounding": max})
     figures["word_snr_loss_db"] = worst["word_loss_db"]
     figures["word_rounding_db"] = worst["word_rounding_db"]
-    return figures
+    return figures, first_words
 
 
 def spectra(simulator):
@@ -445,8 +446,8 @@ def spectra(simulator):
         figures[name.replace("snr", "sndr")] = result.sndr_db
         if name == WORD_LEVEL:
             figures["noise_m5_uvrms"] = result.noise_vrms * 1e6
-            figures.update(word_figures(decisions, leads))
-            records["words"] = {mode: record_words(decisions[0], leads[0], mode)[0] for mode in decimator.MODES}
+            words, records["words"] = word_figures(decisions, leads)
+            figures.update(words)
     levels, snrs = [], []
     for level in SWEEP_DBFS:
         result, _, _ = tone(simulator, level)

@@ -170,13 +170,15 @@ def ideal_records(copies=2, level_dbfs=-5.0):
 
 def test_words_of_a_record_keep_its_snr_in_every_band():
     records, leads = ideal_records()
-    figures = model.word_figures(records, leads)
+    figures, first = model.word_figures(records, leads)
     for osr in (128, 256, 512):
         assert abs(figures[f"word_loss_osr{osr}_db"]) < 0.1
         assert abs(figures[f"word_rounding_osr{osr}_db"]) < 0.05
     # a second-order loop gains about 15 dB an octave of OSR until its own tones show
     assert figures["snr_bits_osr256_db"] - figures["snr_bits_osr128_db"] > 9
     assert figures["word_snr_loss_db"] == max(figures[f"word_loss_osr{osr}_db"] for osr in (128, 256, 512))
+    for mode in decimator.MODES:
+        assert np.array_equal(first[mode], model.record_words(records[0], leads[0], mode)[0])
 
 
 def test_words_of_a_record_are_at_its_level_and_in_step_with_it():

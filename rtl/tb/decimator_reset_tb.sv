@@ -151,6 +151,15 @@ module decimator_reset_tb;
         restart_count();
     endtask
 
+    // Undefined mode held, the filter cleared from the third edge on
+    task automatic hold_undefined();
+        change_mode(3);
+        while (since < HELD_EDGES) begin
+            next_edge();
+            if (since >= 3) check_cleared($sformatf("mode 3, edge %0d", since));
+        end
+    endtask
+
     task automatic run_edges(int count);
         repeat (count) next_edge();
     endtask
@@ -182,11 +191,7 @@ module decimator_reset_tb;
         run_edges(21);
 
         // Undefined mode, then back to a defined one
-        change_mode(3);
-        while (since < HELD_EDGES) begin
-            next_edge();
-            if (since >= 3) check_cleared($sformatf("mode 3, edge %0d", since));
-        end
+        hold_undefined();
         change_mode(1);
         follow_start("mode 3 to 1", 1, 1);
         run_edges(50);
@@ -205,11 +210,7 @@ module decimator_reset_tb;
         change_mode(2);
         follow_start("mode 1 to 2", 2, 3);
         run_edges(130);
-        change_mode(3);
-        while (since < HELD_EDGES) begin
-            next_edge();
-            if (since >= 3) check_cleared($sformatf("mode 3, edge %0d", since));
-        end
+        hold_undefined();
         change_mode(2);
         follow_start("mode 3 to 2", 2, 1);
         run_edges(10);
