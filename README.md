@@ -242,7 +242,9 @@ is all the wall time that the filter put on the critical path. The self-test dec
 d_cosim took 802 and 818 s of user CPU at tt against 862 s without them, one run at a time while other work
 shared the machine, with the same 97,776 time points and the same waveforms. The rest of the 10.3 minutes between runs Q and R on one machine sits in benches whose decks did
 not change (the four swing runs took 743 to 815 s, the self-test runs 1,094 to 1,276 s); run Q's own
-per-bench times were not kept, so that part is not traced further. Run Q, `.ci/run` on a clean clone of the last commit of the work before (the comparator's narrow fingers on the
+per-bench times were not kept, so that part is not traced further. Run S, `.ci/run` on a clean clone of the review
+commit after R (helpers shared, behaviour unchanged) on the same machine, gave every sign-off figure of R and
+took 36.4 minutes (2,186 s wall, 13,441 s user CPU), 3.9 minutes less than R for the same work. Run Q, `.ci/run` on a clean clone of the last commit of the work before (the comparator's narrow fingers on the
 shared wiring procedure, its GDS unchanged), on the machine of run R, empty HOME and alone on it, took 30.0 minutes
 and 3.27 hours of user CPU (make test: 1,799 s wall, 11,787 s user and 92 s system CPU); every row's worst
 figure in its four sign-off tables equals run P's. Run P, the whole CI run on 8 cores (clean clone, empty HOME, alone on the machine) of the commit

@@ -732,3 +732,6 @@ snr_m2p5_stretch 81.72 dB against 82.10 dB, dr 86.70 dB against 86.57 dB. make t
 (40.3 minutes) and 14,556 s of user CPU, 10.3 minutes and 2,769 s more than run Q on the same machine.
 The filter's own benches account for 513 s of that CPU and 52 s of the wall time (README, Simulation cost);
 the rest is in benches that did not change and was not traced, since run Q's per-bench times were not kept.
+Run S, of the review commit after R (code shared between readers, no behaviour changed), on the same machine:
+exit 0, SIGNOFF PASS in all four configurations with the same six faults caught, every sign-off figure equal
+to R's, in 36.4 minutes (2,186 s wall, 13,441 s user CPU), 3.9 minutes less than R.
