@@ -242,6 +242,12 @@ schematics redrawn) was read against the specification, the architecture and the
      - decimator_words and decimator_words_mismatch rows (selftest bench) at every corner and mismatch
        sample; in CI run R every word of the three filters (7 a run) equalled the reference's in all eight
        runs
+   * - 22
+     - Datasheet read as 4-cycle reset from power-up (VCMI outside 10 mV after a fast VCM ramp); DOUT
+       settling quoted from an earlier core
+     - misleads users; no row missed
+     - Reset counts from VCMI settled; DOUT figure withdrawn
+     - none
 
 Found while signing off
 -----------------------

@@ -102,9 +102,9 @@ CPU time: clock generator and switch decoder).
 
 The comparator decides on the rising edge of ph1, while x2 holds, and its SR latch keeps D through phase 2,
 where both DACs use it. DOUT is valid from 50 ns after CLK rises until the next rising edge, and should be
-sampled on the falling edge of CLK, as bist_seq does. In the core runs DOUT settled 14 ns after CLK rose.
-The drawn comparator decides a 1 mV input in 1.64 to 4.21 ns from the rising ph1 at the four corners
-(extracted, its own configuration in runs P and R), against the 50 ns that its row allows.
+sampled on the falling edge of CLK, as bist_seq does. The drawn comparator decides a 1 mV input in 1.64 to
+4.21 ns from the rising ph1 at the four corners (extracted, its own configuration in runs P and R), against
+the 50 ns that its row allows.
 
 ## Reset
 
@@ -117,9 +117,15 @@ integrators leave reset at the first rising ph1 after RST falls, however late in
 release bench (clkgen and swdec, RST falling 0.2, 1, 3, 6 and 20 ns after CLK falls) rsti fell 0.36 to
 0.89 ns after that ph1 rose at the four corners, and never before it.
 
-Reset must last at least 4 clock cycles. At its release VCMI must be within 10 mV of 0.3 V and both OTA
-output common modes within 20 mV of VCM, and the self-test and swing testbenches print these levels at
-every release.
+Reset must last at least 4 clock cycles, counted once VCM has been up long enough for VCMI to settle, not
+from the moment the supplies are up. At its release VCMI must be within 10 mV of 0.3 V and both OTA output
+common modes within 20 mV of VCM. VCMI, an internal node, is the 75 kohm divider on VCM, and in reset the
+integrating arrays load it through the reset switches, so it settles microseconds after VCM does: a 4-cycle
+reset right after a fast ramp of VCM leaves VCMI outside 10 mV of 0.3 V at the release. No run here gives
+the wait after VCM rises that VCMI needs. The release levels were checked only with VCM already settled:
+the self-test and swing testbenches start from an operating point with VCM at 0.6 V and print both levels
+at every release, and the start-up testbench, which keeps VCM up while it ramps VDD, does not read VCMI at
+the release.
 
 ## Self-test
 
