@@ -735,3 +735,7 @@ the rest is in benches that did not change and was not traced, since run Q's per
 Run S, of the review commit after R (code shared between readers, no behaviour changed), on the same machine:
 exit 0, SIGNOFF PASS in all four configurations with the same six faults caught, every sign-off figure equal
 to R's, in 36.4 minutes (2,186 s wall, 13,441 s user CPU), 3.9 minutes less than R.
+Run T, of the commit after S that mended the datasheet's Reset and Clocking sections (documents only), alone
+on an 8-core machine: exit 0, SIGNOFF PASS in all four configurations with the same six faults
+caught, every sign-off figure equal to R's, in 41.5 minutes (2,491 s wall, 16,564 s user CPU), 5.1 minutes
+more than S for the same work. Not an attempt at ci_time: nothing that runs changed.
