@@ -546,7 +546,8 @@ of slope one through the small-signal points reaches 0 dB SNR.
 - The scaling comparison is on the ideal loop with computed noise, not on transistors.
 - The whole CI run with integrator 2 and the comparator drawn and the decimation filter added was measured
   on 8 cores only (40.3 minutes in run R, and 36.4 and 41.5 minutes in runs S and T of the same work;
-  42.6 minutes in run P and 30.0 minutes in run Q before the filter). No 2-core run has been made since they were drawn (signoff/pending).
+  42.6 minutes in run P and 30.0 minutes in run Q before the filter). No 2-core run has been made since
+  they were drawn (signoff/pending).
 - The decimation filter is checked against its reference on the model's stream, with its reset test, and
   on the transistors' DOUT in the self-test deck, where the 267 cycles give 7 words, all still settling.
   No gate-level simulation of the routed filter is run, and its power is OpenSTA's estimate.
