@@ -249,7 +249,9 @@ took 36.4 minutes (2,186 s wall, 13,441 s user CPU), 3.9 minutes less than R for
 (documents only), empty HOME and alone on an 8-core machine, gave every sign-off figure of R and
 took 41.5 minutes and 4.60 hours of user CPU (make test: 2,491 s wall, 16,564 s user and 88 s system CPU;
 specification runs 36.2 minutes, faults check 3.4), 5.1 minutes more than S for the same work, so runs of one
-work on 8-core machines here spread by at least that much. Run Q, `.ci/run` on a clean clone of the last commit of the work before (the comparator's narrow fingers on the
+work on 8-core machines here spread by at least that much. Run U, `.ci/run` on a clean clone of the commit after T
+(a pending reason reworded, a datasheet line rewrapped) on the same machine, gave the same four values.csv
+files as T and took 42.8 minutes (2,567 s wall, 17,289 s user CPU). Run Q, `.ci/run` on a clean clone of the last commit of the work before (the comparator's narrow fingers on the
 shared wiring procedure, its GDS unchanged), on the machine of run R, empty HOME and alone on it, took 30.0 minutes
 and 3.27 hours of user CPU (make test: 1,799 s wall, 11,787 s user and 92 s system CPU); every row's worst
 figure in its four sign-off tables equals run P's. Run P, the whole CI run on 8 cores (clean clone, empty HOME, alone on the machine) of the commit
